@@ -1,0 +1,102 @@
+"""Whole-circuit decision of one cell at the corner and input that signoff sets."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 50e-9
+DEVIATION_STEP = 0.01
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR = re.compile(r"^\s*(error\b|error:|fatal)|simulation\(s\) aborted|timestep too small|no such vector|failed!", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def figures(text, wanted):
+    """The last value of each wanted 'name = number' line, failing on any error line or a missing name."""
+    if match := ERROR.search(text):
+        line = text[match.start():].split("\n", 1)[0]
+        raise BenchError(f"ngspice reported: {line.strip()}")
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text):
+        found[name.lower()] = float(value)
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise BenchError(f"no value printed for {', '.join(missing)}")
+    return {name: found[name] for name in wanted}
+
+
+def deviation(vin, vin_zero, vin_unit):
+    """Chain deviation that applies vin, from two operating points at 0 and DEVIATION_STEP."""
+    slope = (vin_unit - vin_zero) / DEVIATION_STEP
+    if not math.isfinite(slope) or slope <= 0:
+        raise BenchError(f"the bridge does not respond to the chain deviation (slope {slope:g} V)")
+    return vin / slope
+
+
+def decision(vin, t_release, t_end, flag_v, key_v, vdd):
+    """Cycles from the release of int_rst to the end of the run, and whether the bit is right and flagged."""
+    if t_end <= t_release:
+        raise BenchError("the run ended before the integrators were released")
+    cycles = round((t_end - t_release) / PERIOD)
+    flagged = flag_v > vdd / 2
+    bit = 1 if key_v > vdd / 2 else 0
+    correct = int(flagged and bit == (1 if vin > 0 else 0))
+    return cycles, correct
+
+
+def run_deck(body, name, folder, header, netlist):
+    deck = folder / f"{name}.sp"
+    text = body.replace("$ROOT", str(ROOT))
+    title, rest = text.split("\n", 1)
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on {deck}")
+    return log
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vin, vdd = float(os.environ["SIGNOFF_VIN"]), float(os.environ["SIGNOFF_VDD"])
+
+    # Drop and chain deviation
+    drop_body = (ROOT / "benches" / "decide_drop.sp").read_text()
+    found = figures(run_deck(drop_body, "drop", folder, header, netlist), ["drop_v", "cm_v", "vin_zero", "vin_unit"])
+    dev = deviation(vin, found["vin_zero"], found["vin_unit"])
+
+    # Conversion
+    link = folder / "keyread_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "cosim" / "keyread_ctrl.vvp")
+    body = (ROOT / "benches" / "decide.sp").read_text()
+    body = re.sub(r"(?m)^\.param vin=.*$", f".param vin={vin!r}", body)
+    body = re.sub(r"(?m)^\.param dev=.*$", f".param dev={dev!r}", body)
+    names = ["t_rel", "t_end", "flag_v", "key_v", "cm_release_v", "gm_cm_release_v", "int1_cm_release_v", "vin_applied_mv", "idd_ma"]
+    result = figures(run_deck(body, "decide", folder, header, netlist), names)
+    cycles, correct = decision(vin, result["t_rel"], result["t_end"], result["flag_v"], result["key_v"], vdd)
+
+    print(f"drop_v = {found['drop_v']:.6g}")
+    print(f"bridge_cm_v = {found['cm_v']:.6g}")
+    print(f"deviation_pct = {dev * 100:.6g}")
+    for name in names[4:]:
+        print(f"{name} = {result[name]:.6g}")
+    print(f"cycles = {cycles}")
+    print(f"correct = {correct}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError) as error:
+        print(f"decide: {error}", file=sys.stderr)
+        sys.exit(1)

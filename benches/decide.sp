@@ -1,0 +1,55 @@
+Key readout: one cell converted by the whole circuit and the decision logic
+
+.param vin=2m
+.param dev=0
+.param cycles_allowed={abs(vin) > 1m ? 80 : 210}
+.param t_release=725n
+.param t_stop={t_release + (cycles_allowed + 1) * 50n}
+.tran 0.5n {t_stop} 0 0.5n
+
+* Supply, bias and clock
+vsupply vdd 0 {vdd}
+iref 0 ibias 10u
+rref 0 ibias 100meg
+vclock clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
+rclock clk_src clk 50
+vreset rst_src 0 pwl(0 0 110n 0 110.5n {vdd})
+vstart start_src 0 pwl(0 0 210n 0 210.5n {vdd} 400n {vdd} 400.5n 0)
+
+* Readout
+xdut vdd 0 ibias clk ctl_sel0 ctl_sel1 ctl_sel2 ctl_sel3 ctl_sel4 ctl_sel5 ctl_sel6 ctl_sel7 ctl_sel8 ctl_sel9 ctl_sel10 ctl_sel11 ctl_sel12 ctl_sel13 ctl_sel14 ctl_sel15 ctl_rst qup qdn keyread d1={-dev} d2={dev} d3={dev} d4={-dev}
+.include $ROOT/circuits/keyread.spice
+.include $ROOT/circuits/column.spice
+.include $ROOT/circuits/quantizer.spice
+
+* Decision logic
+abridge_in [clk rst_src start_src qup qdn] [logic_clk logic_rst_n logic_start logic_up logic_dn] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+alogic [logic_clk logic_rst_n logic_start logic_up logic_dn] [key15 key14 key13 key12 key11 key10 key9 key8 key7 key6 key5 key4 key3 key2 key1 key0 und15 und14 und13 und12 und11 und10 und9 und8 und7 und6 und5 und4 und3 und2 und1 und0 done busy dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 drst] keyread_ctrl
+.model keyread_ctrl d_cosim simulation="ivlng" sim_args=["keyread_ctrl.vvp"]
+abridge_out [dsel0 dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11 dsel12 dsel13 dsel14 dsel15 drst key0 busy] [ctl_sel0 ctl_sel1 ctl_sel2 ctl_sel3 ctl_sel4 ctl_sel5 ctl_sel6 ctl_sel7 ctl_sel8 ctl_sel9 ctl_sel10 ctl_sel11 ctl_sel12 ctl_sel13 ctl_sel14 ctl_sel15 ctl_rst flag_key flag_busy] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+cload_key flag_key 0 5f
+cload_busy flag_busy 0 5f
+
+.control
+save v(ctl_sel1) v(ctl_rst) v(flag_key) v(xdut.vp) v(xdut.vn) v(xdut.vgp) v(xdut.vgn) v(xdut.y1p) v(xdut.y1n) i(vsupply)
+
+* Conversion, stopped at the flag
+* A run with no flag stops a cycle past the row's own limit, and its cycles and correct = 0 say so.
+stop when v(ctl_sel1) > 1.5
+run
+
+let last = length(time) - 1
+let t_end = time[last]
+meas tran t_rel when v(ctl_rst) = 0.8 fall=1
+let flag_v = v(ctl_sel1)[last]
+let key_v = v(flag_key)[last]
+meas tran cm_release_v find par('(v(xdut.vp) + v(xdut.vn)) / 2') at=700n
+meas tran gm_cm_release_v find par('(v(xdut.vgp) + v(xdut.vgn)) / 2') at=700n
+meas tran int1_cm_release_v find par('(v(xdut.y1p) + v(xdut.y1n)) / 2') at=700n
+meas tran vin_applied_mv avg par('(v(xdut.vp) - v(xdut.vn)) * 1000') from=300n to=700n
+meas tran idd_ma avg par('-i(vsupply) * 1000') from=$&t_rel to=$&t_end
+print t_rel t_end flag_v key_v
+.endc
+.end

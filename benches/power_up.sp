@@ -1,0 +1,89 @@
+Key readout: power-up of the whole analog from a supply ramp, clock held low
+
+.param t_ramp=1u
+.csparam ramp_end={t_ramp}
+.tran 2n 20u 0 5n
+
+* Supply ramp, bias and held clock
+vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
+iref 0 ibias pwl(0 0 {t_ramp} 10u)
+rref 0 ibias 100meg
+rclock clk 0 50
+
+* The logic's reset state: cell 0 selected and the integrators in reset
+rsel0 vdd ctl_sel0 1k
+rsel1 ctl_sel1 0 10k
+rsel2 ctl_sel2 0 10k
+rsel3 ctl_sel3 0 10k
+rsel4 ctl_sel4 0 10k
+rsel5 ctl_sel5 0 10k
+rsel6 ctl_sel6 0 10k
+rsel7 ctl_sel7 0 10k
+rsel8 ctl_sel8 0 10k
+rsel9 ctl_sel9 0 10k
+rsel10 ctl_sel10 0 10k
+rsel11 ctl_sel11 0 10k
+rsel12 ctl_sel12 0 10k
+rsel13 ctl_sel13 0 10k
+rsel14 ctl_sel14 0 10k
+rsel15 ctl_sel15 0 10k
+rreset vdd ctl_rst 1k
+rup qup 0 100meg
+rdn qdn 0 100meg
+
+xdut vdd 0 ibias clk ctl_sel0 ctl_sel1 ctl_sel2 ctl_sel3 ctl_sel4 ctl_sel5 ctl_sel6 ctl_sel7 ctl_sel8 ctl_sel9 ctl_sel10 ctl_sel11 ctl_sel12 ctl_sel13 ctl_sel14 ctl_sel15 ctl_rst qup qdn keyread
+.include ../circuits/keyread.spice
+.include ../circuits/column.spice
+.include ../circuits/quantizer.spice
+
+.control
+save v(xdut.ib_drv) v(xdut.ib_gm) v(xdut.ib_int1) v(xdut.ib_dac) v(xdut.ib_int2) v(xdut.ib_ref) v(xdut.top) v(xdut.bot) v(xdut.vp) v(xdut.vn) v(xdut.vgp) v(xdut.vgn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcm) v(xdut.vcmg) v(xdut.vqp) v(xdut.vqn)
+run
+let last = length(time) - 1
+let index = vector(length(time))
+let tolerance = 2m
+let settle_index = 0
+let late = vecmax((abs(v(xdut.ib_drv) - v(xdut.ib_drv)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.ib_gm) - v(xdut.ib_gm)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.ib_int1) - v(xdut.ib_int1)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.ib_dac) - v(xdut.ib_dac)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.ib_int2) - v(xdut.ib_int2)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.ib_ref) - v(xdut.ib_ref)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.top) - v(xdut.top)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.bot) - v(xdut.bot)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.vp) - v(xdut.vp)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.vn) - v(xdut.vn)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.vgp) - v(xdut.vgp)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.vgn) - v(xdut.vgn)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.y1p) - v(xdut.y1p)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.y1n) - v(xdut.y1n)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.y2p) - v(xdut.y2p)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.y2n) - v(xdut.y2n)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.vcm) - v(xdut.vcm)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.vcmg) - v(xdut.vcmg)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.vqp) - v(xdut.vqp)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.vqn) - v(xdut.vqn)[last]) > tolerance) * index)
+let settle_index = late > settle_index ? late : settle_index
+let settle_us = (time[settle_index] - ramp_end) * 1e6
+print settle_us
+.endc
+.end

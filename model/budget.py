@@ -1,0 +1,198 @@
+"""Error budget and behavioural loop of the key readout."""
+
+import argparse
+import csv
+import itertools
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+THRESHOLD = 384
+LIMIT_CYCLES = 511
+PERIOD = 50e-9
+
+# Allocations
+# Noise in uV rms (1 Hz to 1 MHz, input-referred), offset sigma in mV, current in uA at tt.
+NOISE_UV = {"gm": 12.0, "int1": 3.0, "dac": 3.0}
+OFFSET_MV = {"gm": 0.28, "int1": 0.05, "dac": 0.10}
+CURRENT_UA = {"bridge": 230.0, "bias": 70.0, "gm": 120.0, "int1": 250.0, "dac": 20.0, "int2_quantizer": 200.0, "clocks": 80.0}
+
+# Limits of the specification
+NOISE_LIMIT_UV = 25.0
+OFFSET_LIMIT_MV = 0.4
+CURRENT_LIMIT_MA = 1.6
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def root_sum_square(values):
+    return math.sqrt(sum(value * value for value in values))
+
+
+def ideal_cycles(vin, vfs, threshold=THRESHOLD, limit=LIMIT_CYCLES):
+    """Smallest n with n(n+1)/2 |vin|/VFS >= threshold, or None when that is past the limit."""
+    if vfs <= 0:
+        raise BudgetError("VFS must be positive")
+    if vin == 0:
+        return None
+    ratio = abs(vin) / vfs
+    cycles = math.ceil((math.sqrt(1 + 8 * threshold / ratio) - 1) / 2)
+    while cycles * (cycles + 1) / 2 * ratio < threshold:
+        cycles += 1
+    while cycles > 1 and (cycles - 1) * cycles / 2 * ratio >= threshold:
+        cycles -= 1
+    return cycles if cycles <= limit else None
+
+
+def smallest_deciding_input(vfs, threshold=THRESHOLD, limit=LIMIT_CYCLES):
+    return 2 * threshold * vfs / (limit * (limit + 1))
+
+
+@dataclass
+class Loop:
+    """Second-order loop, one step a clock cycle, in volts.
+
+    y1 grows by step (u - q) each cycle, where u = vin / VFS and step is the y1 change for a
+    full-scale DAC charge. int2 adds ratio_sample * y1 in phi2 (sampled path), and the quantizer
+    sees y2 = state2 + ratio_ff * y1 (Cff path) against +-threshold_v.
+    """
+
+    step: float = 0.15
+    ratio_sample: float = 0.5
+    ratio_ff: float = 0.5
+    threshold_v: float = 0.04
+
+    def quantize(self, y2):
+        if y2 > self.threshold_v:
+            return 1
+        if y2 < -self.threshold_v:
+            return -1
+        return 0
+
+    def convert(self, u, offsets=(), limit=LIMIT_CYCLES):
+        """Cycles, bit (1, 0 or None for undecided) and the peaks of |y1| and |y2|."""
+        y1 = state2 = 0.0
+        first_sum = second_sum = 0
+        peak1 = peak2 = 0.0
+        for cycle in range(1, limit + 1):
+            y2 = state2 + self.ratio_ff * y1
+            q = self.quantize(y2)
+            first_sum += q
+            second_sum += first_sum
+            extra = offsets[cycle - 1] if cycle <= len(offsets) else 0.0
+            y1 += self.step * (u + extra - q)
+            state2 += self.ratio_sample * y1
+            peak1, peak2 = max(peak1, abs(y1)), max(peak2, abs(y2))
+            if second_sum >= THRESHOLD:
+                return cycle, 1, peak1, peak2
+            if second_sum <= -THRESHOLD:
+                return cycle, 0, peak1, peak2
+        return limit, None, peak1, peak2
+
+
+def loop_inputs(count=40, largest=0.8):
+    """Inputs as a share of VFS, log-spaced from the 0.25 mV point at 8.5 mV VFS up to largest."""
+    smallest = 0.25e-3 / 8.5e-3
+    return [smallest * (largest / smallest) ** (index / (count - 1)) for index in range(count)]
+
+
+def loop_score(loop, inputs):
+    """Worst excess of cycles over the ideal, or None when any input decides wrongly or late."""
+    worst = 0
+    for u, sign in itertools.product(inputs, (1, -1)):
+        cycles, bit, peak1, peak2 = loop.convert(sign * u)
+        ideal = ideal_cycles(u, 1.0)
+        if bit != (1 if sign > 0 else 0) or peak2 > 0.3 or peak1 > 0.3:
+            return None
+        worst = max(worst, cycles - ideal)
+    return worst
+
+
+def choose_loop(steps=(0.15,), samples=(0.25, 0.5, 1.0), feeds=(0.25, 0.5, 1.0), thresholds=(0.02, 0.04, 0.08)):
+    """The coefficients with the fewest excess cycles.
+
+    Ties go to the largest quantizer threshold, since comparator offset and kickback then matter
+    least, and then to the smallest y2 swing.
+    """
+    inputs = loop_inputs()
+    best = None
+    for step, sample, feed, threshold in itertools.product(steps, samples, feeds, thresholds):
+        loop = Loop(step, sample, feed, threshold)
+        score = loop_score(loop, inputs)
+        if score is None:
+            continue
+        swing = max(loop.convert(u)[3] for u in inputs)
+        key = (score, -threshold, round(swing, 3))
+        if best is None or key < best[0]:
+            best = (key, loop)
+    if best is None:
+        raise BudgetError("no coefficients in the grid decide every input")
+    return best[1]
+
+
+def read_figures(path):
+    """Figures as {name: value} from a CSV of name,value rows (a header row 'name,value' is allowed)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path}: no such file of figures")
+    figures = {}
+    with path.open(newline="") as stream:
+        for number, row in enumerate(csv.reader(stream), 1):
+            if not row or row[0].startswith("#") or row == ["name", "value"]:
+                continue
+            if len(row) != 2:
+                raise BudgetError(f"{path}:{number}: expected name,value")
+            name, text = (cell.strip() for cell in row)
+            try:
+                value = float(text)
+            except ValueError:
+                raise BudgetError(f"{path}:{number}: {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise BudgetError(f"{path}:{number}: {name} is not finite")
+            figures[name] = value
+    return figures
+
+
+def budget(figures):
+    """Rows of (item, allocation, measured or None, limit) for noise, offset and current."""
+    def get(name):
+        return figures.get(name)
+
+    noise = get("noise.vn_uv")
+    offset = get("offset.vos_mv")
+    current = get("decide.idd_ma")
+    return [
+        ("noise, Gm and int1 (uV rms)", root_sum_square([NOISE_UV["gm"], NOISE_UV["int1"]]), noise, NOISE_LIMIT_UV),
+        ("offset sigma, Gm, int1 and DAC (mV)", root_sum_square(OFFSET_MV.values()), offset, OFFSET_LIMIT_MV),
+        ("supply current (mA)", sum(CURRENT_UA.values()) / 1000, current, CURRENT_LIMIT_MA),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figures", nargs="?", help="CSV of name,value bench figures")
+    arguments = parser.parse_args(argv)
+
+    loop = choose_loop()
+    print(f"loop: step = {loop.step:g} V, Cs/Ci = {loop.ratio_sample:g}, Cff/Ci = {loop.ratio_ff:g}, Vq = {loop.threshold_v * 1000:g} mV")
+    for vin in (0.25e-3, 0.5e-3, 2e-3):
+        cycles = loop.convert(vin / 6e-3)[0]
+        print(f"cycles at {vin * 1000:g} mV, VFS 6 mV: loop {cycles}, ideal {ideal_cycles(vin, 6e-3)}")
+    print(f"smallest deciding input at VFS 6 mV: {smallest_deciding_input(6e-3) * 1e6:.1f} uV")
+
+    figures = read_figures(arguments.figures) if arguments.figures else {}
+    for item, allocation, measured, limit in budget(figures):
+        shown = "not measured" if measured is None else f"{measured:.4g}"
+        print(f"{item}: allocation {allocation:.3g}, measured {shown}, limit {limit:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BudgetError as error:
+        print(f"budget: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,99 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from model import budget
+from model.budget import BudgetError, Loop
+
+CASES = Path(__file__).parent / "cases" / "budget"
+
+
+# Decision arithmetic
+@pytest.mark.parametrize("vin, cycles", [(0.25e-3, 136), (0.5e-3, 96), (2e-3, 48), (-2e-3, 48)])
+def test_ideal_cycles_at_six_millivolts(vin, cycles):
+    assert budget.ideal_cycles(vin, 6e-3) == cycles
+
+
+def test_ideal_cycles_follow_the_full_scale():
+    assert budget.ideal_cycles(0.25e-3, 12e-3) == 192
+    assert budget.ideal_cycles(0.25e-3, 3e-3) == 96
+
+
+def test_smallest_deciding_input():
+    vin = budget.smallest_deciding_input(6e-3)
+    assert vin == pytest.approx(17.6e-6, abs=0.05e-6)
+    assert budget.ideal_cycles(vin * 1.0001, 6e-3) == 511
+    assert budget.ideal_cycles(vin * 0.99, 6e-3) is None
+
+
+def test_zero_full_scale_fails():
+    with pytest.raises(BudgetError):
+        budget.ideal_cycles(1e-3, 0)
+
+
+# Loop
+@pytest.mark.parametrize("vin, bit", [(0.25e-3, 1), (-0.25e-3, 0), (2e-3, 1), (-2e-3, 0)])
+def test_loop_sign_and_cycles(vin, bit):
+    cycles, decided, _, _ = Loop().convert(vin / 6e-3)
+    assert decided == bit
+    assert abs(cycles - budget.ideal_cycles(vin, 6e-3)) <= 2
+
+
+def test_loop_undecided_at_zero():
+    cycles, decided, _, _ = Loop().convert(0.0)
+    assert (cycles, decided) == (511, None)
+
+
+def test_loop_offset_sequence_moves_the_decision():
+    plain = Loop().convert(0.5e-3 / 6e-3)[0]
+    helped = Loop().convert(0.5e-3 / 6e-3, offsets=[0.5e-3 / 6e-3] * 511)[0]
+    assert helped < plain
+
+
+def test_loop_with_swapped_feed_in_fails():
+    # A Cff path of the wrong sign makes the loop unstable (design review R2)
+    assert budget.loop_score(Loop(ratio_ff=-0.5), budget.loop_inputs()) is None
+
+
+def test_chosen_loop():
+    loop = budget.choose_loop()
+    assert (loop.ratio_sample, loop.ratio_ff, loop.threshold_v) == (0.5, 0.5, 0.04)
+
+
+# Allocations
+def test_root_sum_square():
+    assert budget.root_sum_square([3.0, 4.0]) == 5.0
+    assert budget.root_sum_square([12.0, 3.0]) == pytest.approx(12.369, abs=1e-3)
+
+
+def test_allocations_fit_the_limits():
+    rows = budget.budget({})
+    assert [round(row[1], 3) for row in rows] == [12.369, 0.301, 0.97]
+    assert all(row[1] <= row[3] for row in rows)
+
+
+# Figures from the benches
+def test_read_figures():
+    figures = budget.read_figures(CASES / "figures.csv")
+    assert figures == {"noise.vn_uv": 14.5, "offset.vos_mv": 0.31, "decide.idd_ma": 1.12}
+    measured = [row[2] for row in budget.budget(figures)]
+    assert measured == [14.5, 0.31, 1.12]
+
+
+@pytest.mark.parametrize("name", ["garbled_number.csv", "three_columns.csv", "not_finite.csv"])
+def test_garbled_figures_fail(name):
+    with pytest.raises(BudgetError):
+        budget.read_figures(CASES / name)
+
+
+def test_missing_figures_fail():
+    with pytest.raises(BudgetError):
+        budget.read_figures(CASES / "absent.csv")
+
+
+def test_main_with_missing_file_fails():
+    with pytest.raises(BudgetError):
+        budget.main([str(CASES / "absent.csv")])
+
+

@@ -1,0 +1,53 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("decide", Path(__file__).parent.parent / "benches" / "decide.py")
+decide = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(decide)
+
+CASES = Path(__file__).parent / "cases" / "decide"
+NAMES = ["t_rel", "t_end", "flag_v", "key_v", "idd_ma"]
+
+
+def test_figures_from_a_log():
+    found = decide.figures((CASES / "run.log").read_text(), NAMES)
+    assert found == {"t_rel": 7.262e-07, "t_end": 3.1264e-06, "flag_v": 1.79, "key_v": 1.795, "idd_ma": 1.12}
+
+
+@pytest.mark.parametrize("name", ["garbled.log", "missing.log", "error.log"])
+def test_bad_logs_fail(name):
+    with pytest.raises(decide.BenchError):
+        decide.figures((CASES / name).read_text(), NAMES)
+
+
+def test_decision_counts_cycles_from_release():
+    assert decide.decision(2e-3, 7.262e-07, 3.1264e-06, 1.79, 1.795, 1.8) == (48, 1)
+
+
+def test_decision_with_the_wrong_bit():
+    assert decide.decision(-2e-3, 7.262e-07, 3.1264e-06, 1.79, 1.795, 1.8) == (48, 0)
+    assert decide.decision(-2e-3, 7.262e-07, 3.1264e-06, 1.79, 0.01, 1.8) == (48, 1)
+
+
+def test_decision_without_a_flag_is_never_correct():
+    assert decide.decision(2e-3, 7.262e-07, 4.8262e-06, 0.0, 1.795, 1.8) == (82, 0)
+
+
+def test_decision_after_the_end_fails():
+    with pytest.raises(decide.BenchError):
+        decide.decision(2e-3, 3e-6, 1e-6, 1.79, 1.795, 1.8)
+
+
+def test_deviation_from_the_drop():
+    # 0.4 V across the chains: 1 % deviation gives 4 mV, so 2 mV needs 0.5 %
+    assert decide.deviation(2e-3, 0.0, 4e-3) == pytest.approx(0.005)
+    assert decide.deviation(-0.25e-3, 1e-5, 2e-3 + 1e-5) == pytest.approx(-0.00125)
+
+
+def test_deviation_with_a_dead_bridge_fails():
+    with pytest.raises(decide.BenchError):
+        decide.deviation(2e-3, 1e-3, 1e-3)
+    with pytest.raises(decide.BenchError):
+        decide.deviation(2e-3, 1e-3, -1e-3)
