@@ -1,0 +1,30 @@
+Gm cell design failures
+=======================
+
+PMOS cascode in triode at ff
+----------------------------
+
+The cascode gate is taken from the tail node through a diode-connected
+low-threshold PMOS, so the pair's drain-source voltage equals that device's
+extra overdrive over the cascode's. With the first level shifter (4/1) the pair
+took about 0.18 V more than it needed, and at ff, where the tail node sits near
+0.97 V, the cascodes were left 70 mV into triode. We widened the level shifter
+to 12/1, which moves that voltage to the cascodes. At ff the pair now keeps
+73 mV and the cascodes 106 mV of saturation margin.
+
+Output common mode 38 mV above vcmg
+-----------------------------------
+
+The first CMFB sensing pairs (4/2) ran in strong inversion with about 18 uS
+each. The CMFB sinks also had to carry about 10 % more than their nominal 5 uA,
+because the fixed sinks sit at a lower drain voltage than the bias diode. The
+common mode settled 38 mV high at tt and 63 mV high at ff. We widened the
+sensing devices to 16/1 and drew the CMFB sinks at 17/6, slightly above the
+unit. The common mode is now within 12 mV of 0.55 V at every corner.
+
+Fixed sinks close to the edge of saturation
+-------------------------------------------
+
+The NMOS cascode gate diode (2/6) left the sinks with 0.2 V, only 70 to 80 mV
+above vdsat. A weaker diode (1.4/6) raises the sink drains to about 0.35 V and
+the margin to 130 mV or more, while the NMOS cascodes keep 160 mV.
