@@ -2,7 +2,7 @@ Input-referred noise of the Gm cell and int1, 1 Hz to 1 MHz
 
 vdd vdd 0 {vdd}
 
-* bias currents and references; the references come through a real impedance
+* bias currents, and references through a real impedance
 iibg 0 ibg 10u
 iibi 0 ibi 10u
 vcmgs vcmgs 0 0.55
@@ -25,7 +25,7 @@ xint vdd 0 ibi vcm vgp vgn y1p y1n rst int1
 cdacp vgp 0 50f
 cdacn vgn 0 50f
 
-* int_rst low. A noiseless 1 GOhm across each Cint holds the operating point;
+* int_rst low. A noiseless 1 GOhm across each Cint holds the operating point,
 * it is open above a few hundred Hz.
 rdcp y1p vgp 1g noisy=0
 rdcn y1n vgn 1g noisy=0

@@ -10,7 +10,7 @@ rcmg vcmgs vcmg 1k
 vcms vcms 0 0.5
 rcm vcms vcm 1k
 
-* bridge at 0.45 V through its source impedance; vin = vp - vn
+* bridge at 0.45 V through its source impedance (vin = vp - vn)
 vps vps 0 dc 0.45
 vns vns 0 dc 0.45
 rp vps vpo 1k
@@ -29,7 +29,7 @@ cffn y1n 0 0.42p
 
 .control
 * With int_rst low int1 has no DC feedback, so y1 sits at a rail unless vin
-* cancels the offset. Bisect vin on the sign of y1; the mismatch draw stays.
+* cancels the offset. Bisect vin on the sign of y1, and the mismatch draw stays.
 let lo = -5e-3
 let hi = 5e-3
 let k = 0
