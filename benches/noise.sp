@@ -25,8 +25,8 @@ xint vdd 0 ibi vcm vgp vgn y1p y1n rst int1
 cdacp vgp 0 50f
 cdacn vgn 0 50f
 
-* int_rst low. A noiseless 1 GOhm across each Cint holds the operating point,
-* it is open above a few hundred Hz.
+* int_rst low. A noiseless 1 GOhm across each Cint holds the operating point
+* and is open above a few hundred Hz.
 rdcp y1p vgp 1g noisy=0
 rdcn y1n vgn 1g noisy=0
 vrst rst 0 0
