@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan of the readout was reviewed before any circuit was drawn, by reading the kit's model
+cards and by hand calculation, with nothing simulated. Each finding below keeps its ID, its
+failing case, how serious it is, the fix now in the design, and the test or run that covers it.
+A second reading of the plan and the specification added the cases S1 and S2. Where a cover is
+not built yet, the table says so and names the part that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A fixed 200 uA into chains of li1, mcon and via gives 0.64 V across and a 0.60 V common
+       mode at ss (resistors high), and 0.26 V and 0.35 V at ff. The Gm input leaves its range,
+       and a bench that turns vin into chain deviations with a nominal 0.4 V applies too little.
+     - serious
+     - A regulator holds the column bottom at ib times a poly resistor (0.25 V), and the column
+       returns through a replica of the chain mix of 0.625 R, so the drop is 0.40 V and the
+       common mode 0.45 V within the poly's spread. The decide bench takes the chain deviation
+       from two operating points of the whole circuit.
+     - bridge_loop bench (``drop_v``, ``cm_v`` and ``pm_deg`` at every corner), decide bench
+       (``drop_v``, ``bridge_cm_v``, ``vin_applied_mv``)
+   * - R2
+     - Sampling y1 on Cs and dumping it in phi2 is non-inverting, while Cff straight from y1 to
+       the same virtual ground is inverting. The loop's pole product is then above one.
+     - serious
+     - Cff is cross-coupled, from y1p to the virtual ground on the y2n side.
+     - int2_step bench (``ff_step_mv`` and ``int_step_mv`` both positive), budget test
+       ``test_loop_with_swapped_feed_in_fails``
+   * - R3
+     - A regular NMOS switch at a 0.9 V common mode does not conduct at ss, -40 C, 1.62 V.
+     - serious
+     - y1, int2 and the comparators sit near 0.5 V. The y1 switches are low-threshold
+       transmission gates, and int2's OTA and the StrongARMs have low-threshold PMOS pairs.
+     - int2_step bench (``ron_worst_kohm`` at every corner)
+   * - R4
+     - A reset switch across Cint joins a Gm output and an int1 output, so the two common-mode
+       loops fight and one goes to a rail.
+     - serious
+     - Reset is differential, one switch from vgp to vgn and one from y1p to y1n, and the same
+       in int2.
+     - decide bench (``gm_cm_release_v``, ``int1_cm_release_v``), reset state in gm_cmfb and
+       int1_loop
+   * - R5
+     - With int_rst low int1 has no DC feedback, so an offset run has nothing to settle to. The
+       regular pfet_01v8 also leaves int1's pair no headroom.
+     - serious
+     - The offset bench bisects vin on the sign of y1, with the mismatch draw kept across
+       alterparam. Both input pairs are pfet_01v8_lvt.
+     - offset bench, and offset_planted with a planted 1.00 mV and a known answer
+   * - R6
+     - About 3 s of CPU a cycle, with 1,260 cycles for the quarter-mV rows and more for faults,
+       puts CI past 30 minutes.
+     - serious
+     - Every transient stops at the flag, or one cycle past the row's own limit. power_up runs
+       with the clock held, and the offset bench is DC.
+     - CI log timing, README's record of seconds per cycle
+   * - R7
+     - A DAC window built from kit delays off the rising edge is 13.6 ns at ss and 19.5 ns at ff.
+       A model that assumes 18 ns is 15 % off in cycles.
+     - serious
+     - The window ends on the falling edge, and phi1 ends just after it. The model will take VFS
+       from a clockgen and DAC bench at each corner.
+     - clockgen bench (``win_ns`` at every corner); the model's VFS is not yet built (model part)
+   * - R8
+     - A bit-error judge that ignores the model's systematic offset counts cells near zero as
+       errors on every read, about 0.63 % of reads.
+     - serious
+     - Each read is judged against the sign of its cell plus the whole offset that the model
+       applies to it.
+     - not yet: keystats part, with a test case of a planted systematic offset
+   * - R9
+     - The bit's sign depended on which drain fed which virtual ground.
+     - minor
+     - The sign table fixes it, and the column, Gm and int1 follow it.
+     - decide rows at both signs of vin
+   * - R10
+     - Kit delay cells move by a factor of 2.6 between ss and ff.
+     - minor
+     - As R7.
+     - clockgen bench (window, phases and non-overlap at every corner)
+   * - R11
+     - The supply-current row cannot include the logic, which runs as RTL.
+     - minor
+     - The row's figure is the readout's transistor current, and the datasheet adds the flow's
+       figure for the logic beside it.
+     - decide bench ``idd_ma``; the flow's figure is not yet built (flow part)
+   * - R12
+     - No cell was selected outside a readout, so the column floated.
+     - minor
+     - In reset and idle the logic keeps sel[0] and int_rst asserted and the DAC off. rst_n is
+       released through two falling-edge flops, and start is ignored while busy.
+     - logic bench (idle state, reset release, start while busy)
+   * - R13
+     - A stray q from the reset period adds to A2 and can push 0.25 mV past 200 cycles.
+     - minor
+     - The DAC is off while int_rst is high, and the first q counted is the one decided at the
+       first rising edge after release.
+     - logic bench (q = +1 and q = -1 held during settling), clockgen bench (``win_rst_v``)
+   * - R14
+     - Devices written with m= share one mismatch draw.
+     - minor
+     - Matched devices are separate instances.
+     - offset bench on the schematic; against the extracted netlist not yet (layout part)
+   * - R15
+     - The low-threshold Gm pair reaches triode at ff with its well tied to its source.
+     - minor
+     - The pair's n-well is tied to vdd, and the virtual ground sits at 0.55 V.
+     - gm_cmfb bench (``sat_min_mv`` at every corner)
+   * - S1
+     - start driven from the host's clock can land in the setup window of a falling edge, and a
+       start held high past done begins a second readout.
+     - serious
+     - start passes two falling-edge flops and only its rising edge acts. done, key and
+       undecided hold until the next accepted start.
+     - logic bench (start held past done, start latency of three falling edges)
+   * - S2
+     - A loop bench with the clock held low sees only phi2, the easier state for both
+       integrators.
+     - serious
+     - int1_loop and int2_loop run in phi1, in phi2 and in reset, and report the lowest margin.
+     - int1_loop and int2_loop (``pm_phi1_deg``, ``pm_phi2_deg``, ``pm_reset_deg``)
