@@ -24,7 +24,7 @@ def figures(text, wanted):
         line = text[match.start():].split("\n", 1)[0]
         raise BenchError(f"ngspice reported: {line.strip()}")
     found = {}
-    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text):
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:[ \t].*)?$", text):
         found[name.lower()] = float(value)
     missing = [name for name in wanted if name not in found]
     if missing:

@@ -6,6 +6,8 @@ Key readout: one cell converted by the whole circuit and the decision logic
 .param t_release=725n
 .param t_stop={t_release + (cycles_allowed + 1) * 50n}
 .tran 0.5n {t_stop} 0 0.5n
+* A whole-circuit run at the global reltol of 1e-4 takes 23 s of CPU a cycle, twice the time of 1e-3.
+.option reltol=1e-3
 
 * Supply, bias and clock
 vsupply vdd 0 {vdd}
@@ -33,6 +35,9 @@ cload_key flag_key 0 5f
 cload_busy flag_busy 0 5f
 
 .control
+* ngspice drops trtol to 1 wherever XSPICE devices appear, which triples the time points a cycle.
+* The bridges' own edges are 0.2 ns, so the usual 7 is kept.
+set xtrtol=7
 save v(ctl_sel1) v(ctl_rst) v(flag_key) v(xdut.vp) v(xdut.vn) v(xdut.vgp) v(xdut.vgn) v(xdut.y1p) v(xdut.y1n) i(vsupply)
 
 * Conversion, stopped at the flag
@@ -45,11 +50,16 @@ let t_end = time[last]
 meas tran t_rel when v(ctl_rst) = 0.8 fall=1
 let flag_v = v(ctl_sel1)[last]
 let key_v = v(flag_key)[last]
-meas tran cm_release_v find par('(v(xdut.vp) + v(xdut.vn)) / 2') at=700n
-meas tran gm_cm_release_v find par('(v(xdut.vgp) + v(xdut.vgn)) / 2') at=700n
-meas tran int1_cm_release_v find par('(v(xdut.y1p) + v(xdut.y1n)) / 2') at=700n
-meas tran vin_applied_mv avg par('(v(xdut.vp) - v(xdut.vn)) * 1000') from=300n to=700n
-meas tran idd_ma avg par('-i(vsupply) * 1000') from=$&t_rel to=$&t_end
+let bridge_cm = (v(xdut.vp) + v(xdut.vn)) / 2
+let gm_cm = (v(xdut.vgp) + v(xdut.vgn)) / 2
+let int1_cm = (v(xdut.y1p) + v(xdut.y1n)) / 2
+let bridge_mv = (v(xdut.vp) - v(xdut.vn)) * 1000
+let supply_ma = -i(vsupply) * 1000
+meas tran cm_release_v find bridge_cm at=700n
+meas tran gm_cm_release_v find gm_cm at=700n
+meas tran int1_cm_release_v find int1_cm at=700n
+meas tran vin_applied_mv avg bridge_mv from=300n to=700n
+meas tran idd_ma avg supply_ma from=$&t_rel to=$&t_end
 print t_rel t_end flag_v key_v
 .endc
 .end

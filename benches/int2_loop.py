@@ -2,16 +2,13 @@
 import os
 import numpy as np
 
-folder = os.environ.get("SIGNOFF_DIR", ".")
-
-
 STATES = {"phi1": 0, "phi2": 1, "reset": 2}
 INJECTIONS = {"ida": 0, "idb": 1, "ica": 2, "icb": 3}
 
 
-def load(state, injection):
+def load(state, injection, folder=None):
     name = f"loop_{STATES[state]}_{INJECTIONS[injection]}.txt"
-    data = np.loadtxt(os.path.join(folder, name), skiprows=1)
+    data = np.loadtxt(os.path.join(folder or os.environ.get("SIGNOFF_DIR", "."), name), skiprows=1)
     frequency = data[:, 0]
     columns = [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(4)]
     return frequency, dict(zip(["vgd", "y2d", "cmc", "y2c"], columns))
@@ -22,6 +19,9 @@ def margin(frequency, gain):
     magnitude = np.abs(gain)
     phase = np.unwrap(np.angle(gain))
     phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    # A return ratio that starts above +45 degrees is positive feedback (a swapped sign), so its margin must come out negative
+    if phase[0] > np.pi / 4:
+        phase -= 2 * np.pi
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0 or below[0] == 0:
         return float("nan"), float("nan")
@@ -32,33 +32,42 @@ def margin(frequency, gain):
     return ugf, 180 + np.degrees(angle)
 
 
-results = {}
-for state in ["phi1", "phi2", "reset"]:
-    # differential: return ratio of the input pair's transconductance, the only
-    # non-reciprocal link between the virtual grounds and y2
-    frequency, a = load(state, "ida")
-    _, b = load(state, "idb")
+def differential_ratio(a, b):
+    """Return ratio of the input pair's transconductance, the only non-reciprocal link between the virtual grounds and y2."""
     z = np.array([[a["vgd"], b["vgd"]], [a["y2d"], b["y2d"]]]).transpose(2, 0, 1)
     m = np.linalg.inv(z)
     g = m[:, 1, 0] - m[:, 0, 1]
     passive = m.copy()
     passive[:, 1, 0] = m[:, 0, 1]
-    ratio = g * np.linalg.inv(passive)[:, 0, 1]
-    results[state] = margin(frequency, ratio)
+    return g * np.linalg.inv(passive)[:, 0, 1]
 
-    # common mode: loop broken at the CMFB node, terminated by that node's own admittance
-    _, c = load(state, "ica")
-    _, d = load(state, "icb")
+
+def common_mode_ratio(c, d):
+    """Loop broken at the CMFB node, terminated by that node's own admittance."""
     z = np.array([[c["cmc"], d["cmc"]], [c["y2c"], d["y2c"]]]).transpose(2, 0, 1)
     m = np.linalg.inv(z)
-    ratio = -m[:, 0, 1] * m[:, 1, 0] / (m[:, 0, 0] * m[:, 1, 1])
-    results["cm_" + state] = margin(frequency, ratio)
+    return -m[:, 0, 1] * m[:, 1, 0] / (m[:, 0, 0] * m[:, 1, 1])
 
-for state in ["phi1", "phi2", "reset"]:
-    print(f"pm_{state}_deg = {results[state][1]:.2f}")
-    print(f"ugf_{state}_mhz = {results[state][0] / 1e6:.2f}")
-    print(f"cm_pm_{state}_deg = {results['cm_' + state][1]:.2f}")
-    print(f"cm_ugf_{state}_mhz = {results['cm_' + state][0] / 1e6:.2f}")
-print(f"pm_deg = {min(results[s][1] for s in ['phi1', 'phi2', 'reset']):.2f}")
-print(f"cm_pm_deg = {min(results['cm_' + s][1] for s in ['phi1', 'phi2', 'reset']):.2f}")
-print(f"ugf_mhz = {results['phi2'][0] / 1e6:.2f}")
+
+def main():
+    results = {}
+    for state in STATES:
+        frequency, a = load(state, "ida")
+        _, b = load(state, "idb")
+        results[state] = margin(frequency, differential_ratio(a, b))
+        _, c = load(state, "ica")
+        _, d = load(state, "icb")
+        results["cm_" + state] = margin(frequency, common_mode_ratio(c, d))
+
+    for state in STATES:
+        print(f"pm_{state}_deg = {results[state][1]:.2f}")
+        print(f"ugf_{state}_mhz = {results[state][0] / 1e6:.2f}")
+        print(f"cm_pm_{state}_deg = {results['cm_' + state][1]:.2f}")
+        print(f"cm_ugf_{state}_mhz = {results['cm_' + state][0] / 1e6:.2f}")
+    print(f"pm_deg = {min(results[state][1] for state in STATES):.2f}")
+    print(f"cm_pm_deg = {min(results['cm_' + state][1] for state in STATES):.2f}")
+    print(f"ugf_mhz = {results['phi2'][0] / 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()

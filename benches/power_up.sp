@@ -43,46 +43,46 @@ let last = length(time) - 1
 let index = vector(length(time))
 let tolerance = 2m
 let settle_index = 0
-let late = vecmax((abs(v(xdut.ib_drv) - v(xdut.ib_drv)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.ib_gm) - v(xdut.ib_gm)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.ib_int1) - v(xdut.ib_int1)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.ib_dac) - v(xdut.ib_dac)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.ib_int2) - v(xdut.ib_int2)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.ib_ref) - v(xdut.ib_ref)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.top) - v(xdut.top)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.bot) - v(xdut.bot)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.vp) - v(xdut.vp)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.vn) - v(xdut.vn)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.vgp) - v(xdut.vgp)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.vgn) - v(xdut.vgn)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.y1p) - v(xdut.y1p)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.y1n) - v(xdut.y1n)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.y2p) - v(xdut.y2p)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.y2n) - v(xdut.y2n)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.vcm) - v(xdut.vcm)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.vcmg) - v(xdut.vcmg)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.vqp) - v(xdut.vqp)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
-let late = vecmax((abs(v(xdut.vqn) - v(xdut.vqn)[last]) > tolerance) * index)
-let settle_index = late > settle_index ? late : settle_index
+let late = vecmax((abs(v(xdut.ib_drv) - v(xdut.ib_drv)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.ib_gm) - v(xdut.ib_gm)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.ib_int1) - v(xdut.ib_int1)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.ib_dac) - v(xdut.ib_dac)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.ib_int2) - v(xdut.ib_int2)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.ib_ref) - v(xdut.ib_ref)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.top) - v(xdut.top)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.bot) - v(xdut.bot)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.vp) - v(xdut.vp)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.vn) - v(xdut.vn)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.vgp) - v(xdut.vgp)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.vgn) - v(xdut.vgn)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.y1p) - v(xdut.y1p)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.y1n) - v(xdut.y1n)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.y2p) - v(xdut.y2p)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.y2n) - v(xdut.y2n)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.vcm) - v(xdut.vcm)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.vcmg) - v(xdut.vcmg)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.vqp) - v(xdut.vqp)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
+let late = vecmax((abs(v(xdut.vqn) - v(xdut.vqn)[last]) gt tolerance) * index)
+let settle_index = (late + settle_index + abs(late - settle_index)) / 2
 let settle_us = (time[settle_index] - ramp_end) * 1e6
 print settle_us
 .endc

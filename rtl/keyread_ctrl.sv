@@ -53,9 +53,10 @@ module keyread_ctrl (
     end
     assign sync_rst_n = reset_sync[1];
 
-    // start may come from the host's own clock, so it is synchronised and only its rising edge acts
+    // start may come from the host's own clock, so it is synchronised and only its rising edge acts.
+    // The flops clear in reset, so a start that rises just after the release is not lost.
     always_ff @(negedge clk or negedge sync_rst_n) begin
-        if (!sync_rst_n) start_sync <= 3'b111;
+        if (!sync_rst_n) start_sync <= 3'b000;
         else start_sync <= {start_sync[1:0], start};
     end
     assign start_edge = start_sync[1] & ~start_sync[2];

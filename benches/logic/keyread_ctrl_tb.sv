@@ -190,6 +190,18 @@ module keyread_ctrl_tb;
         rst_n = 1'b0;
         #1 idle_state("asynchronous reset during a readout");
         count_unknowns("asynchronous reset during a readout");
+
+        // A start that rises between the reset release and the first sampling edge
+        @(posedge clk);
+        #5 rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+        #10 start = 1'b1;
+        repeat (3) @(negedge clk);
+        #1 check(busy === 1'b1, "a start just after the reset release was lost");
+        start = 1'b0;
+        rst_n = 1'b0;
+        #1 idle_state("asynchronous reset during a readout");
+        count_unknowns("asynchronous reset during a readout");
         @(posedge clk);
         #5 rst_n = 1'b1;
         repeat (4) @(negedge clk);

@@ -1,0 +1,22 @@
+Whole-circuit decision bench
+============================
+
+Operating point with the logic in the circuit
+---------------------------------------------
+
+The first deck took the chain deviation from an ``op`` of the whole circuit, then ran the
+transient with the logic in the same ngspice process. ngspice never returned from the ``op``
+with the d_cosim instance present, and a second transient after ``reset`` did not restart the
+Icarus model. The bench is now a command (benches/decide.py). It runs the drop deck first, with
+the logic's reset state held by resistors, and then the conversion deck in a fresh ngspice with
+the deviation that the drop deck gave.
+
+Twelve seconds of CPU a cycle
+-----------------------------
+
+The first conversion took 23 s of CPU a cycle at the global reltol of 1e-4 and 11 s at 1e-3. The
+log showed that ngspice lowers trtol from 7 to 1 wherever an XSPICE device appears, so every
+clock edge was cut into many more time points than the analog circuit needs. The conversion deck
+sets ``xtrtol`` back to 7 and reltol to 1e-3, and a cycle now takes about 4 s at tt. The bridges'
+own edges are 0.2 ns and the kit buffers shape them further, so no digital timing rests on the
+tighter truncation.
