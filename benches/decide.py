@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -82,7 +83,9 @@ def main():
     body = re.sub(r"(?m)^\.param vin=.*$", f".param vin={vin!r}", body)
     body = re.sub(r"(?m)^\.param dev=.*$", f".param dev={dev!r}", body)
     names = ["t_rel", "t_end", "flag_v", "key_v", "cm_release_v", "gm_cm_release_v", "int1_cm_release_v", "vin_applied_mv", "idd_ma"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = figures(run_deck(body, "decide", folder, header, netlist), names)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     cycles, correct = decision(vin, result["t_rel"], result["t_end"], result["flag_v"], result["key_v"], vdd)
 
     print(f"drop_v = {found['drop_v']:.6g}")
@@ -92,6 +95,7 @@ def main():
         print(f"{name} = {result[name]:.6g}")
     print(f"cycles = {cycles}")
     print(f"correct = {correct}")
+    print(f"cpu_per_cycle_s = {seconds / (result['t_end'] / PERIOD):.3g}")
 
 
 if __name__ == "__main__":

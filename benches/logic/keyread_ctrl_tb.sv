@@ -115,6 +115,13 @@ module keyread_ctrl_tb;
         check(busy === 1'b0, $sformatf("%s: busy is asserted", when));
     endtask
 
+    task automatic reset_during_readout();
+        start = 1'b0;
+        rst_n = 1'b0;
+        #1 idle_state("asynchronous reset during a readout");
+        count_unknowns("asynchronous reset during a readout");
+    endtask
+
     // One readout of 16 cells, checked cell by cell against the model
     task automatic readout(string name, bit hold_start);
         int cycles;
@@ -186,10 +193,7 @@ module keyread_ctrl_tb;
         #1 check(busy === 1'b0, "busy rose before start passed its two flops");
         @(negedge clk);
         #1 check(busy === 1'b1, "busy did not rise on the third falling edge after start");
-        start = 1'b0;
-        rst_n = 1'b0;
-        #1 idle_state("asynchronous reset during a readout");
-        count_unknowns("asynchronous reset during a readout");
+        reset_during_readout();
 
         // A start that rises between the reset release and the first sampling edge
         @(posedge clk);
@@ -198,10 +202,7 @@ module keyread_ctrl_tb;
         #10 start = 1'b1;
         repeat (3) @(negedge clk);
         #1 check(busy === 1'b1, "a start just after the reset release was lost");
-        start = 1'b0;
-        rst_n = 1'b0;
-        #1 idle_state("asynchronous reset during a readout");
-        count_unknowns("asynchronous reset during a readout");
+        reset_during_readout();
         @(posedge clk);
         #5 rst_n = 1'b1;
         repeat (4) @(negedge clk);
