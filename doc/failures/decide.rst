@@ -17,6 +17,9 @@ Twelve seconds of CPU a cycle
 The first conversion took 23 s of CPU a cycle at the global reltol of 1e-4 and 11 s at 1e-3. The
 log showed that ngspice lowers trtol from 7 to 1 wherever an XSPICE device appears, so every
 clock edge was cut into many more time points than the analog circuit needs. The conversion deck
-sets ``xtrtol`` back to 7 and reltol to 1e-3, and a cycle now takes about 4 s at tt. The bridges'
+sets ``xtrtol`` back to 7 and reltol to 1e-3, and a cycle now takes 3.9 s at tt (271 s for the 69 cycles of a +2 mV conversion, run alone). The bridges'
 own edges are 0.2 ns and the kit buffers shape them further, so no digital timing rests on the
 tighter truncation.
+
+A check of the looser reltol was made at tt and +0.25 mV. The same conversion with reltol 1e-4
+decided in 153 cycles and with 1e-3 in 154, both with the right bit.

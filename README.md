@@ -26,7 +26,37 @@ under [doc/failures](doc/failures).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/keyread.toml`, as `.ci/run` runs it on a clean
+clone (build/signoff/keyread/spec/table.md of that run). Every circuit figure is from the schematic
+(hand-written SPICE with estimated wire loads and junction areas). No block is drawn yet, so no
+figure is from an extracted layout, and the model is not built yet. The worst case over tt, ss and
+ff is given, with its corner.
+
+| Row of the specification | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| Cycles to a decision at +-0.25 mV | at most 200 | 162 | ff (143 at ss, 154 at tt) | schematic |
+| Correct bit at +-0.25 mV | 1 | 1 | every corner, both signs | schematic |
+| Cycles to a decision at +-2 mV | at most 70 | 54 | tt | schematic |
+| Correct bit at +-2 mV | 1 | 1 | tt, both signs | schematic |
+| Supply current during a conversion, bridge drive included | at most 1.6 mA | 0.70 mA | tt | schematic |
+| Input-referred noise of Gm and int1, 1 Hz to 1 MHz (.noise estimate) | at most 25 uV | 17.0 uV | ff | schematic |
+| Offset sigma of Gm, int1 and DAC, 30 samples | at most 0.4 mV | 0.314 mV | tt | schematic |
+| Phase margin, bridge drive | at least 45 deg | 75.1 deg | ss | schematic |
+| Phase margin, int1 differential (phi1, phi2, reset) | at least 55 deg | 80.4 deg | ff | schematic |
+| Phase margin, int1 common mode | at least 45 deg | 52.8 deg | ff | schematic |
+| Phase margin, Gm common mode | at least 45 deg | 53.2 deg | ss | schematic |
+| Phase margin, int2 differential (phi1, phi2, reset) | at least 55 deg | 91.1 deg | ff | schematic |
+| Phase margin, int2 common mode | at least 45 deg | 59.8 deg | tt | schematic |
+| Power-up settling after the supply ramp | at most 5 us | 0.97 us | ss | schematic |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | logic bench |
+| Model agreement, bit error rate, bit flips, undecided cells | | not measured | | model not built yet |
+| Flow violations and slack | | not measured | | flow not built yet |
+
+The supply current is the readout's transistor current from vdd, without the host's 10 uA into
+ibias. The logic runs as RTL in these benches, so its own current is not in the figure. Rows that
+are not met or not built yet stand in [signoff/pending](signoff/pending). The same run also holds
+the project's own rows (bridge drop and common mode, DAC match, Gm, int2 signs and settling,
+comparator timing, clock non-overlap, and the offset bench against a planted 1.00 mV).
 
 ## Ports
 
@@ -67,7 +97,17 @@ The test command is `make test`.
 
 ## Simulation time
 
-TIMING_TABLE
+The whole-circuit conversion has about 500 transistors, the logic in Icarus through d_cosim,
+and stops at the flag. decide prints its CPU seconds per simulated clock cycle
+(`cpu_per_cycle_s`), settling cycles included.
+
+| Run | tt | ss |
+|---|---|---|
+| CI, all 8 cores busy, +-0.25 mV | 5.0 and 5.4 s | 5.6 and 5.5 s |
+| one run alone on this machine, +2 mV at tt (doc/failures/decide.rst) | 3.9 s | |
+
+The whole of `.ci/run` took 1427 s of wall time on 8 cores, 1150 s of it in the spec check and
+272 s in the planted faults.
 
 ## Folders
 
