@@ -103,11 +103,11 @@ and stops at the flag. decide prints its CPU seconds per simulated clock cycle
 
 | Run | tt | ss |
 |---|---|---|
-| CI, all 8 cores busy, +-0.25 mV | 5.0 and 5.4 s | 5.6 and 5.5 s |
+| CI, all 8 cores busy, +0.25 mV and -0.25 mV | 4.75 and 4.77 s | 5.20 and 5.19 s |
 | one run alone on this machine, +2 mV at tt (doc/failures/decide.rst) | 3.9 s | |
 
-The whole of `.ci/run` took 1427 s of wall time on 8 cores, 1150 s of it in the spec check and
-272 s in the planted faults.
+The whole of `.ci/run` took 1251 s of wall time on 8 cores, 973 s of it in the spec check and
+274 s in the planted faults.
 
 ## Folders
 
