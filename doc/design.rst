@@ -14,56 +14,47 @@ so a decision takes about sqrt(768 VFS / |vin|) cycles. At VFS = 6 mV that is 13
 
     VFS = I_dac * T_window / (Gm * T_clock)
 
-and with 8 uA, a 22.6 ns window and 0.47 mS it comes to about 7.7 mV at tt. The whole-circuit run
-at +2 mV took 54 cycles, which fits 7.7 mV.
+and with 8 uA (dac bench), a 22.6 ns window (clockgen bench) and 0.47 mS (gm_cmfb bench) it
+comes to about 7.7 mV at tt. The decide bench at tt and +2 mV took 54 cycles, which fits 7.7 mV.
+All of these are schematic figures from the CI run that the README cites.
 
 Blocks
 ------
 
 Every block is one subcircuit in circuits/, with the reason for each size beside the device. The
-column, the quantizer and the top (keyread) are parents that only the benches include.
+column, the quantizer and the top (keyread) are parents that only the benches include. The whole
+readout draws 0.70 mA from vdd at tt during a conversion (decide bench, schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Circuit
-     - Current at tt
    * - bias
      - Cascoded PMOS copies of the host's 10 uA, one for each block
-     - 69 uA
    * - bridge_cell, column
      - Four chains of li1, mcon and via (about 2 kOhm each) with an NMOS bottom switch and two
        output switches on sel. Cells 1 to 15 carry a fixed 1 % pattern (column_pattern.py)
-     - in the drive
    * - bridge_drive
      - Regulator with a low-threshold PMOS-input amplifier, holding the column bottom at 10 uA
        times 25 kOhm of poly, with a replica of the chain mix (0.625 R) below it
-     - 225 uA with the bridge
    * - gm
      - Telescopic, 8 low-threshold PMOS units a side (4,000 um2), n-well at vdd, PMOS and NMOS
        cascodes, two-pair CMFB
-     - 94 uA
    * - int1
      - Two-stage Miller op-amp with a low-threshold pair, 1 pF of MIM on each side, differential
        reset
-     - 180 uA
    * - dac
      - Two cascoded 8 uA sinks, steered to vgp, vgn or a dump held near 0.55 V
-     - 18 uA
    * - int2
      - Single-stage OTA, Ci = 0.4 pF, Cs = Cff = 0.2 pF, low-threshold transmission gates on y1
-     - about 80 uA
    * - strongarm, quantizer
      - PMOS-input StrongARM with a threshold pair, output inverters and a NAND latch
-     - dynamic
    * - qref
      - Poly string on 10 uA: vcm 0.5 V, vcmg 0.55 V, vqp and vqn 20 mV either side of vcm
-     - 10 uA
    * - clockgen
      - Kit cells: non-overlapping phi1 and phi2 with early phases, comparator clock and a DAC
        window gated off by int_rst
-     - dynamic
 
 Levels and signs
 ----------------
@@ -80,7 +71,8 @@ Clocking
 --------
 
 The comparators fire on the rising edge of clk, and their latches hold q until the next one. The
-DAC window opens about 2.5 ns after the rising edge, once q is valid, and closes on the falling
+DAC window opens 2.0 to 2.8 ns after the rising edge (clockgen bench over the corners), once q is
+valid, and closes on the falling
 edge. phi1 ends just after the falling edge, so int2's sample holds this cycle's DAC charge, and
 phi2 runs to just after the next rising edge. The logic runs on the falling edge of clk.
 
