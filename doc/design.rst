@@ -72,9 +72,8 @@ Clocking
 
 The comparators fire on the rising edge of clk, and their latches hold q until the next one. The
 DAC window opens 2.0 to 2.8 ns after the rising edge (clockgen bench over the corners), once q is
-valid, and closes on the falling
-edge. phi1 ends just after the falling edge, so int2's sample holds this cycle's DAC charge, and
-phi2 runs to just after the next rising edge. The logic runs on the falling edge of clk.
+valid, and closes on the falling edge. phi1 ends just after the falling edge, so int2's sample
+holds this cycle's DAC charge, and phi2 runs to just after the next rising edge. The logic runs on the falling edge of clk.
 
 Where the design departs from its plan
 --------------------------------------
