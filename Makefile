@@ -25,15 +25,15 @@ decide-typical: rtl
 	$(SIGNOFF) sim signoff/keyread.toml decide --corner tt --at vin=0.002,-0.002
 
 budget:
-	$(PYTHON) -m model.budget
+	$(PYTHON) -m model.budget $(wildcard build/signoff/keyread/spec/values.csv)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 check: rtl
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
-	$(PYTHON) -m pytest -q tests || status=1; \
-	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+	@status=0; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; done; \
+	echo "== tests"; $(MAKE) -s test || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

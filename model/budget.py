@@ -134,46 +134,45 @@ def choose_loop(steps=(0.15,), samples=(0.25, 0.5, 1.0), feeds=(0.25, 0.5, 1.0),
 
 
 def read_figures(path):
-    """Figures as {name: value} from a CSV of name,value rows (a header row 'name,value' is allowed)."""
+    """The worst (largest) value of each row in a table of row,where,value,unit,netlist lines.
+
+    That is the form of spec/values.csv in a signoff run folder. Every row that the budget reads
+    has an upper limit, so the largest value over the corners is the worst.
+    """
     path = Path(path)
     if not path.is_file():
         raise BudgetError(f"{path}: no such file of figures")
     figures = {}
     with path.open(newline="") as stream:
-        for number, row in enumerate(csv.reader(stream), 1):
-            if not row or row[0].startswith("#") or row == ["name", "value"]:
-                continue
-            if len(row) != 2:
-                raise BudgetError(f"{path}:{number}: expected name,value")
-            name, text = (cell.strip() for cell in row)
+        reader = csv.reader(stream)
+        if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:
+            raise BudgetError(f"{path}: the first line is not row,where,value,unit,netlist")
+        for number, line in enumerate(reader, 2):
+            if len(line) != 5:
+                raise BudgetError(f"{path}:{number}: expected row,where,value,unit,netlist")
+            row, text = line[0].strip(), line[2].strip()
             try:
                 value = float(text)
             except ValueError:
                 raise BudgetError(f"{path}:{number}: {text!r} is not a number") from None
             if not math.isfinite(value):
-                raise BudgetError(f"{path}:{number}: {name} is not finite")
-            figures[name] = value
+                raise BudgetError(f"{path}:{number}: {row} is not finite")
+            figures[row] = max(value, figures.get(row, value))
     return figures
 
 
 def budget(figures):
     """Rows of (item, allocation, measured or None, limit) for noise, offset and current."""
-    def get(name):
-        return figures.get(name)
-
-    noise = get("noise.vn_uv")
-    offset = get("offset.vos_mv")
-    current = get("decide.idd_ma")
     return [
-        ("noise, Gm and int1 (uV rms)", root_sum_square([NOISE_UV["gm"], NOISE_UV["int1"]]), noise, NOISE_LIMIT_UV),
-        ("offset sigma, Gm, int1 and DAC (mV)", root_sum_square(OFFSET_MV.values()), offset, OFFSET_LIMIT_MV),
-        ("supply current (mA)", sum(CURRENT_UA.values()) / 1000, current, CURRENT_LIMIT_MA),
+        ("noise, Gm and int1 (uV rms)", root_sum_square([NOISE_UV["gm"], NOISE_UV["int1"]]), figures.get("input_noise"), NOISE_LIMIT_UV),
+        ("offset sigma, Gm, int1 and DAC (mV)", root_sum_square(OFFSET_MV.values()), figures.get("offset_sigma"), OFFSET_LIMIT_MV),
+        ("supply current (mA)", sum(CURRENT_UA.values()) / 1000, figures.get("supply_current"), CURRENT_LIMIT_MA),
     ]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figures", nargs="?", help="CSV of name,value bench figures")
+    parser.add_argument("figures", nargs="?", help="spec/values.csv of a signoff run")
     arguments = parser.parse_args(argv)
 
     loop = choose_loop()

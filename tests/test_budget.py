@@ -73,15 +73,21 @@ def test_allocations_fit_the_limits():
     assert all(row[1] <= row[3] for row in rows)
 
 
-# Figures from the benches
-def test_read_figures():
-    figures = budget.read_figures(CASES / "figures.csv")
-    assert figures == {"noise.vn_uv": 14.5, "offset.vos_mv": 0.31, "decide.idd_ma": 1.12}
+# Figures from a signoff run
+def test_read_figures_takes_the_worst_corner():
+    figures = budget.read_figures(CASES / "values.csv")
+    assert figures == {"input_noise": 16.9623, "offset_sigma": 0.31375, "supply_current": 0.700282, "quarter_mv_cycles": 162.0}
     measured = [row[2] for row in budget.budget(figures)]
-    assert measured == [14.5, 0.31, 1.12]
+    assert measured == [16.9623, 0.31375, 0.700282]
 
 
-@pytest.mark.parametrize("name", ["garbled_number.csv", "three_columns.csv", "not_finite.csv"])
+def test_read_figures_in_either_order():
+    forward = budget.read_figures(CASES / "values.csv")
+    backward = budget.read_figures(CASES / "values_reversed.csv")
+    assert forward == backward
+
+
+@pytest.mark.parametrize("name", ["garbled_number.csv", "three_columns.csv", "not_finite.csv", "no_header.csv"])
 def test_garbled_figures_fail(name):
     with pytest.raises(BudgetError):
         budget.read_figures(CASES / name)
@@ -95,5 +101,3 @@ def test_missing_figures_fail():
 def test_main_with_missing_file_fails():
     with pytest.raises(BudgetError):
         budget.main([str(CASES / "absent.csv")])
-
-

@@ -1,6 +1,9 @@
 Bridge drive
 ============
 
+The figures below are schematic figures from the bridge_loop bench, as it ran
+when each failure was found.
+
 Reference current 9 % low
 -------------------------
 

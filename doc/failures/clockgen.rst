@@ -1,6 +1,9 @@
 Clock generator
 ===============
 
+The figures below are schematic figures from the clockgen bench, as it ran
+when each failure was found.
+
 Non-overlap at ff
 -----------------
 

@@ -1,6 +1,9 @@
 DAC
 ===
 
+The figures below are schematic figures from the dac bench, as it ran
+when each failure was found.
+
 ib pin at 1.14 V at ss
 ----------------------
 

@@ -1,6 +1,9 @@
 Gm cell design failures
 =======================
 
+The figures below are schematic figures from the gm_cmfb bench, as it ran
+when each failure was found.
+
 PMOS cascode in triode at ff
 ----------------------------
 

@@ -1,6 +1,9 @@
 int1 and loop benches
 =====================
 
+The figures below are schematic figures from the int1_loop bench, as it ran
+when each failure was found.
+
 Loop gain could not be broken outside the cell
 ----------------------------------------------
 

@@ -1,6 +1,9 @@
 Second integrator
 =================
 
+The figures below are schematic figures from the int2_step and int2_loop benches, as they ran
+when each failure was found.
+
 Low OTA gain
 ------------
 

@@ -1,6 +1,9 @@
 StrongARM comparator
 ====================
 
+The figures below are schematic figures from the comparator bench, as it ran
+when each failure was found.
+
 Kickback moved the threshold
 ----------------------------
 

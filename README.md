@@ -97,8 +97,8 @@ The test command is `make test`.
 
 ## Simulation time
 
-The whole-circuit conversion has about 500 transistors, the logic in Icarus through d_cosim,
-and stops at the flag. decide prints its CPU seconds per simulated clock cycle
+The whole-circuit conversion has 793 MOS transistors (counted in the netlist of that run, kit
+cells included), runs the logic in Icarus through d_cosim, and stops at the flag. decide prints its CPU seconds per simulated clock cycle
 (`cpu_per_cycle_s`), settling cycles included.
 
 | Run | tt | ss |
