@@ -103,11 +103,11 @@ cells included), runs the logic in Icarus through d_cosim, and stops at the flag
 
 | Run | tt | ss |
 |---|---|---|
-| CI, all 8 cores busy, +0.25 mV and -0.25 mV | 4.75 and 4.77 s | 5.20 and 5.19 s |
+| CI, all 8 cores busy, +0.25 mV and -0.25 mV | 4.75 and 4.54 s | 5.14 and 5.02 s |
 | one run alone on this machine, +2 mV at tt (doc/failures/decide.rst) | 3.9 s | |
 
-The whole of `.ci/run` took 1251 s of wall time on 8 cores, 973 s of it in the spec check and
-274 s in the planted faults.
+The whole of `.ci/run` took 1297 s of wall time on 8 cores, 991 s of it in the spec check and
+303 s in the planted faults.
 
 ## Folders
 
