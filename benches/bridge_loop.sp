@@ -1,20 +1,12 @@
-* Bridge drive loop gain, column loaded, Middlebrook injection at the top
+* Bridge drive loop gain, column and Gm cell loaded, Middlebrook injection at the top
 .param d1=0 d2=0 d3=0 d4=0
 
-* supplies, the bias on its own
 vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
+.include host.inc
 
-* bias with a 10 uA host reference
-iref vddb ibias 10u
-xbias vddb 0 ibias ib_drv ib_gm ib_int1 ib_dac ib_int2 ib_ref bias
-
-* other bias outputs end in their blocks' own NMOS diodes
-xlg ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xli1 ib_int1 ib_int1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xld ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xli2 ib_int2 ib_int2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlr ib_ref ib_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias and references
+xbias vdd 0 ibias ib_drv ib_gm ib_int1 ib_dac ib_int2 ib_ref bias
+xref vdd 0 ib_ref vcm vcmg vqp vqn qref
 
 * drive under test
 xdrv vdd 0 ib_drv top_drv bot bridge_drive
@@ -26,29 +18,34 @@ vinj top top_drv dc 0 ac 0
 iinj 0 top dc 0 ac 0
 
 * column, cell 0 selected through a driver resistance
-.include ../circuits/column.spice
 vsel sel_drv 0 {vdd}
 rsel sel_drv sel0 200
 xcol top bot outp outn sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 column d1={d1} d2={d2} d3={d3} d4={d4}
 
-* Gm input, estimated
-* A pair of about 4000 um2 a side gives some 20 pF gate to source, which
-* the common-mode loop sees only as the overlap and well terms below.
-cgmd outp outn 10p
-cgmp outp 0 1p
-cgmn outn 0 1p
+* Gm cell on the column outputs, with int1 and the idle DAC behind it
+xgm vdd 0 ib_gm vcmg outp outn vgp vgn gm_cm gm_cm gm
+xint vdd 0 ib_int1 vcm vgp vgn y1p y1n y1p y1n rst int1
+xdac vdd 0 ib_dac vgp vgn 0 0 0 dac
+vrst rst 0 dc 0
+rdcp y1p vgp 1g
+rdcn y1n vgn 1g
+
+.include ../circuits/bias.spice
+.include ../circuits/qref.spice
+.include ../circuits/bridge_drive.spice
+.include ../circuits/bridge_cell.spice
+.include ../circuits/column.spice
 
 .control
-save top bot top_drv outp outn ib_drv vdd#branch vddb#branch vinj#branch
+save top bot top_drv outp outn ib_drv vdd#branch vinj#branch
 op
 let top_v = v(top)
 let bot_v = v(bot)
 let drop_v = v(top) - v(bot)
 let cm_v = (v(outp) + v(outn))/2
 let idd_ua = -1e6*i(vdd)
-let bias_idd_ua = -1e6*i(vddb)
 let ib_pin_v = v(ib_drv)
-print top_v bot_v drop_v cm_v idd_ua bias_idd_ua ib_pin_v
+print top_v bot_v drop_v cm_v idd_ua ib_pin_v
 let vin0 = v(outp) - v(outn)
 set vin0 = $&vin0
 

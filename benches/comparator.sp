@@ -1,17 +1,16 @@
-quantizer decisions at Vq +- 1 mV with the real threshold reference
+quantizer decisions at Vq +- 1 mV, and their margin to the DAC window, with the real references and clocks
+.param d1=0 d2=0 d3=0 d4=0
 
 .include circuits/quantizer.spice
 
 vdd vdd 0 {vdd}
+.include front.inc
 
-* 10 uA from the bias block into qref
-ibref vdd ib 10u
-xref vdd 0 ib vcm vcmg vqp vqn qref
-
-* clock through 50 Ohm and the same kit driver that clockgen uses
+* clock through 50 Ohm into clockgen, which clocks the comparators and opens the DAC window
 vclk clks 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
 rclk clks clkin 50
-xckbuf clkin 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4
+vrst rst 0 0
+xclk vdd 0 clkin rst ck win p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
 
 * y2 = sign * (vqp - vqn) + extra, one case a cycle, changed while the comparators are in reset
 * cases: +41 +39 +41 -39 -41 -39 -41 +39 mV for Vq = 40 mV
@@ -29,12 +28,25 @@ cyn y2n 0 200f
 
 xq vdd 0 ck y2p y2n vqp vqn qup qdn quantizer
 
-* DAC steering gates and logic bridge
-cqu qup 0 10f
-cqd qdn 0 10f
+* DAC steering gates on q, outputs held at the virtual-ground level, and the logic's input
+xdac vdd 0 ib_dac vgp vgn qup qdn win dac
+egp vgp 0 vcmg 0 1
+egn vgn 0 vcmg 0 1
+cqu qup 0 5f
+cqd qdn 0 5f
+
+* int2's phase loads on clockgen
+cp1 p1 0 40f
+cp1b p1b 0 40f
+cp1e p1e 0 30f
+cp1eb p1eb 0 10f
+cp2 p2 0 40f
+cp2b p2b 0 10f
+cp2e p2e 0 30f
+cp2eb p2eb 0 10f
 
 .tran 10p 460n
-.save v(vdd) v(ck) v(qup) v(qdn) v(vqp) v(vqn) v(vcm) v(vcmg) v(y2p) v(y2n)
+.save v(vdd) v(ck) v(win) v(qup) v(qdn) v(vqp) v(vqn) v(vcm) v(vcmg) v(y2p) v(y2n)
 
 .control
 run
@@ -53,6 +65,7 @@ meas tran vcmg_v find v(vcmg) at=19n
 * each case toggles one output; a missing edge counts as half a cycle
 let errors = 0
 let worst = 0
+let margin = 50e-9
 
 * case 1
 let tck = 70e-9
@@ -66,6 +79,11 @@ let tq = tck + 25e-9
 meas tran tq when v(qup)=$&vh rise=1 td=68n
 if tq - tck gt worst
   let worst = tq - tck
+end
+let tw = tck
+meas tran tw when v(win)=$&vh rise=1 td=68n
+if tw - tq lt margin
+  let margin = tw - tq
 end
 
 * case 2
@@ -81,6 +99,11 @@ meas tran tq when v(qup)=$&vh fall=1 td=118n
 if tq - tck gt worst
   let worst = tq - tck
 end
+let tw = tck
+meas tran tw when v(win)=$&vh rise=1 td=118n
+if tw - tq lt margin
+  let margin = tw - tq
+end
 
 * case 3
 let tck = 170e-9
@@ -94,6 +117,11 @@ let tq = tck + 25e-9
 meas tran tq when v(qup)=$&vh rise=1 td=168n
 if tq - tck gt worst
   let worst = tq - tck
+end
+let tw = tck
+meas tran tw when v(win)=$&vh rise=1 td=168n
+if tw - tq lt margin
+  let margin = tw - tq
 end
 
 * case 4
@@ -109,6 +137,11 @@ meas tran tq when v(qup)=$&vh fall=1 td=218n
 if tq - tck gt worst
   let worst = tq - tck
 end
+let tw = tck
+meas tran tw when v(win)=$&vh rise=1 td=218n
+if tw - tq lt margin
+  let margin = tw - tq
+end
 
 * case 5
 let tck = 270e-9
@@ -122,6 +155,11 @@ let tq = tck + 25e-9
 meas tran tq when v(qdn)=$&vh rise=1 td=268n
 if tq - tck gt worst
   let worst = tq - tck
+end
+let tw = tck
+meas tran tw when v(win)=$&vh rise=1 td=268n
+if tw - tq lt margin
+  let margin = tw - tq
 end
 
 * case 6
@@ -137,6 +175,11 @@ meas tran tq when v(qdn)=$&vh fall=1 td=318n
 if tq - tck gt worst
   let worst = tq - tck
 end
+let tw = tck
+meas tran tw when v(win)=$&vh rise=1 td=318n
+if tw - tq lt margin
+  let margin = tw - tq
+end
 
 * case 7
 let tck = 370e-9
@@ -150,6 +193,11 @@ let tq = tck + 25e-9
 meas tran tq when v(qdn)=$&vh rise=1 td=368n
 if tq - tck gt worst
   let worst = tq - tck
+end
+let tw = tck
+meas tran tw when v(win)=$&vh rise=1 td=368n
+if tw - tq lt margin
+  let margin = tw - tq
 end
 
 * case 8
@@ -165,10 +213,17 @@ meas tran tq when v(qdn)=$&vh fall=1 td=418n
 if tq - tck gt worst
   let worst = tq - tck
 end
+let tw = tck
+meas tran tw when v(win)=$&vh rise=1 td=418n
+if tw - tq lt margin
+  let margin = tw - tq
+end
 
 let decide_ns = worst*1e9
+let window_margin_ns = margin*1e9
 
 echo "decide_ns = $&decide_ns"
+echo "window_margin_ns = $&window_margin_ns"
 echo "vq_mv = $&vq_mv"
 echo "errors = $&errors"
 echo "vcm_v = $&vcm_v"

@@ -1,5 +1,10 @@
-"""Whole-circuit decision of one cell at the corner and input that signoff sets."""
+"""Whole-circuit decision of one or two cells at the corner and input that signoff sets.
 
+With --cells 2 the logic converts cell 0 at +vin and then cell 1 at -vin, and the figures are the
+second cell's. With --cycles N the run stops N cycles after the release and reports the sum of q.
+"""
+
+import argparse
 import math
 import os
 import re
@@ -52,6 +57,27 @@ def decision(vin, t_release, t_end, flag_v, key_v, vdd):
     return cycles, correct
 
 
+def inline(path, defined, seen=()):
+    """A deck's text with its includes expanded, less the circuits that the netlist already defines."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+        if not match:
+            lines.append(line)
+            continue
+        target = (path.parent / match.group(1)).resolve()
+        if target in seen:
+            raise BenchError(f"{path} includes {target} twice")
+        if target.parent.name == "circuits" and target.stem in defined:
+            continue
+        lines.append(inline(target, defined, seen + (target,)))
+    return "\n".join(lines)
+
+
+def subcircuits(netlist):
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+
+
 def run_deck(body, name, folder, header, netlist):
     deck = folder / f"{name}.sp"
     text = body.replace("$ROOT", str(ROOT))
@@ -66,6 +92,10 @@ def run_deck(body, name, folder, header, netlist):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cells", type=int, choices=[1, 2], default=1)
+    parser.add_argument("--cycles", type=int, default=0, help="stop this many cycles after the release")
+    options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vin, vdd = float(os.environ["SIGNOFF_VIN"]), float(os.environ["SIGNOFF_VDD"])
@@ -82,20 +112,42 @@ def main():
     body = (ROOT / "benches" / "decide.sp").read_text()
     body = re.sub(r"(?m)^\.param vin=.*$", f".param vin={vin!r}", body)
     body = re.sub(r"(?m)^\.param dev=.*$", f".param dev={dev!r}", body)
-    names = ["t_rel", "t_end", "flag_v", "key_v", "cm_release_v", "gm_cm_release_v", "int1_cm_release_v", "vin_applied_mv", "idd_ma"]
+    if options.cells == 2:
+        body = re.sub(r"(?m)^\.param dev2=.*$", f".param dev2={-dev!r}", body)
+        body = re.sub(r"(?m)^\.param cells=.*$", ".param cells=2", body)
+        body = body.replace("stop when v(ctl_sel1) > 1.5", "stop when v(ctl_sel2) > 1.5")
+    if options.cycles:
+        body = re.sub(r"(?m)^\.param t_stop=.*$", f".param t_stop={{t_release + {options.cycles + 0.5} * 50n}}", body)
+        body = body.replace("stop when v(ctl_sel1) > 1.5", "")
+    names = ["t_rel", "t_end", "flag_v", "key_v", "t_rel2", "flag2_v", "key2_v", "q_sum", "cm_release_v", "gm_cm_release_v",
+             "int1_cm_release_v", "vin_applied_mv", "idd_ma", "gm_cm_min_v"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = figures(run_deck(body, "decide", folder, header, netlist), names)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    cycles, correct = decision(vin, result["t_rel"], result["t_end"], result["flag_v"], result["key_v"], vdd)
 
     print(f"drop_v = {found['drop_v']:.6g}")
     print(f"bridge_cm_v = {found['cm_v']:.6g}")
     print(f"deviation_pct = {dev * 100:.6g}")
-    for name in names[4:]:
+    for name in names[8:]:
         print(f"{name} = {result[name]:.6g}")
+    print(f"cpu_per_cycle_s = {seconds / (result['t_end'] / PERIOD):.3g}")
+    if options.cycles:
+        print(f"signed_q_sum = {math.copysign(1, vin) * result['q_sum']:.6g}")
+        return
+    if options.cells == 2:
+        cycles, correct = decision(-vin, result["t_rel2"], result["t_end"], result["flag2_v"], result["key2_v"], vdd)
+    else:
+        cycles, correct = decision(vin, result["t_rel"], result["t_end"], result["flag_v"], result["key_v"], vdd)
     print(f"cycles = {cycles}")
     print(f"correct = {correct}")
-    print(f"cpu_per_cycle_s = {seconds / (result['t_end'] / PERIOD):.3g}")
+    if options.cells == 2:
+        return
+
+    # Gm floor at the same corner: the lowest output level its NMOS cascodes hold
+    floor_body = inline(ROOT / "benches" / "gm_alone.sp", subcircuits(netlist))
+    floor = figures(run_deck(floor_body, "gm_floor", folder, header, netlist), ["floor_v"])["floor_v"]
+    print(f"gm_floor_v = {floor:.6g}")
+    print(f"gm_headroom_mv = {1000 * (result['gm_cm_min_v'] - floor):.6g}")
 
 
 if __name__ == "__main__":

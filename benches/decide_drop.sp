@@ -4,8 +4,7 @@ Key readout: bridge drop and chain deviation for the decide bench, with the logi
 
 * Supply and bias
 vsupply vdd 0 {vdd}
-iref 0 ibias 10u
-rref 0 ibias 100meg
+.include $ROOT/benches/host.inc
 
 * The logic's reset state, clock held low
 .include $ROOT/benches/held_reset.inc

@@ -1,26 +1,13 @@
-Gm common-mode loop gain with int1 as load, and Gm operating point
+Gm common-mode loop gain with int1, the DAC and int2 as load
+.param d1=0 d2=0 d3=0 d4=0
 
 vdd vdd 0 {vdd}
+.include front.inc
 
-* bias currents and references
-iibg 0 ibg 10u
-iibi 0 ibi 10u
-vcmgs vcmgs 0 0.55
-rcmg vcmgs vcmg 1k
-vcms vcms 0 0.5
-rcm vcms vcm 1k
-
-* bridge at 0.45 V through its source impedance
-vps vps 0 dc 0.45
-vns vns 0 dc 0.45
-rp vps vp 1k
-rn vns vn 1k
-
-* Gm loaded by int1 and the DAC's output capacitance
-xgm vdd 0 ibg vcmg vp vn vgp vgn gm
-xint vdd 0 ibi vcm vgp vgn y1p y1n rst int1
-cdacp vgp 0 50f
-cdacn vgn 0 50f
+* Gm from the selected bridge cell, int1 and the idle DAC on its outputs
+xgm vdd 0 ib_gm vcmg vp vn vgp vgn cmc cmg gm
+xint vdd 0 ib_int1 vcm vgp vgn y1p y1n y1p y1n rst int1
+xdac vdd 0 ib_dac vgp vgn 0 0 0 dac
 
 * 1 GOhm holds int1's differential operating point and is open at the loop crossover
 rdcp y1p vgp 1g
@@ -37,21 +24,11 @@ cffn y1n 0 0.22p
 vrst rsts 0 0
 rrst rsts rst 1k
 
-* probe across the opened CMFB via (driver side xgm.cmc, load side xgm.cmg)
-vpr xgm.cmg xgm.cmc dc 0 ac 0
-ipr 0 xgm.cmg dc 0 ac 0
-
-* second Gm with its outputs held at 0.55 V, for the transconductance
-xgmt vdd 0 ibt vcmg vpt vnt tgp tgn gm
-iibt 0 ibt 10u
-vtp vpt 0 dc 0.45 ac 0.5
-vtn vnt 0 dc 0.45 ac -0.5
-vtgp tgp 0 0.55
-vtgn tgn 0 0.55
+* loop probe between the CMFB diode (cmc) and the sink gates (cmg)
+vpr cmg cmc dc 0 ac 0
+ipr 0 cmg dc 0 ac 0
 
 .control
-alter @r.xgm.rvcm[resistance] = 1e12
-
 op
 let vsupply = v(vdd)
 set vsupply = "$&vsupply"
@@ -62,41 +39,19 @@ foreach state 0 1
   end
   op
   let vcm_out = (v(vgp) + v(vgn))/2
-let sat_ip1 = 1000*(abs(@m.xgm.xip1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.xip1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_in1 = 1000*(abs(@m.xgm.xin1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.xin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_cp = 1000*(abs(@m.xgm.xcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.xcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_cn = 1000*(abs(@m.xgm.xcn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.xcn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_ncp = 1000*(abs(@m.xgm.xncp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm.xncp.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_ncn = 1000*(abs(@m.xgm.xncn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm.xncn.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_sp1 = 1000*(abs(@m.xgm.xsp1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm.xsp1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_sn1 = 1000*(abs(@m.xgm.xsn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm.xsn1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_csp = 1000*(abs(@m.xgm.xcsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm.xcsp.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_csn = 1000*(abs(@m.xgm.xcsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm.xcsn.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_pt1 = 1000*(abs(@m.xgm.xpt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm.xpt1.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_pcm = 1000*(abs(@m.xgm.xpcm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm.xpcm.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_sa1 = 1000*(abs(@m.xgm.xsa1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.xsa1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_sa2 = 1000*(abs(@m.xgm.xsa2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.xsa2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_sb1 = 1000*(abs(@m.xgm.xsb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.xsb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_sb2 = 1000*(abs(@m.xgm.xsb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.xsb2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_ls = 1000*(abs(@m.xgm.xls.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.xls.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_lss1 = 1000*(abs(@m.xgm.xlss1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm.xlss1.msky130_fd_pr__nfet_01v8[vdsat]))
-  compose sats values $&sat_ip1 $&sat_in1 $&sat_cp $&sat_cn $&sat_ncp $&sat_ncn $&sat_sp1 $&sat_sn1 $&sat_csp $&sat_csn $&sat_pt1 $&sat_pcm $&sat_sa1 $&sat_sa2 $&sat_sb1 $&sat_sb2 $&sat_ls $&sat_lss1
-  let sat_min = vecmin(sats)
   set vcm_now = "$&vcm_out"
-  set sat_now = "$&sat_min"
 
   * voltage injection, then current injection
   alter @ipr[acmag] = 0
   alter @vpr[acmag] = 1
   ac dec 40 1k 2g
-  let av = v(xgm.cmg)
+  let av = v(cmg)
   let ai = i(vpr)
-  let gmt = (i(vtgn) - i(vtgp))
   set pa = $curplot
   alter @vpr[acmag] = 0
   alter @ipr[acmag] = 1
   ac dec 40 1k 2g
-  let bv = v(xgm.cmg)
+  let bv = v(cmg)
   let bi = i(vpr)
   let tl = -1/(1 - 1/(2*({$pa}.ai*bv - {$pa}.av*bi) + {$pa}.av + bi))
   let tmag = mag(tl)
@@ -110,14 +65,11 @@ let sat_lss1 = 1000*(abs(@m.xgm.xlss1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg
     let pmd = 180 + phc
   end
   let fc_mhz = fc/1e6
-  let gmd = 1e3*mag({$pa}.gmt[0])
 
   if $state = 0
     echo "pm_run_deg = $&pmd"
     echo "fc_run_mhz = $&fc_mhz"
-    echo "gm_ms = $&gmd"
     echo "vcm_out_v = $vcm_now"
-    echo "sat_min_mv = $sat_now"
     set pm0 = "$&pmd"
   end
   if $state = 1

@@ -1,28 +1,18 @@
 int1 loop gain, differential and common mode, in phi1, phi2 and reset
+.param d1=0 d2=0 d3=0 d4=0
 
 vdd vdd 0 {vdd}
+.include front.inc
 
-* bias currents and references
-iibg 0 ibg 10u
-iibi 0 ibi 10u
-vcmgs vcmgs 0 0.55
-rcmg vcmgs vcmg 1k
-vcms vcms 0 0.5
-rcm vcms vcm 1k
+* Gm cell from the selected bridge cell drives the virtual grounds
+xgm vdd 0 ib_gm vcmg vp vn vgp vgn gm_cm gm_cm gm
+xdut vdd 0 ib_int1 vcm vgp vgn op on y1p y1n rst int1
 
-* bridge at 0.45 V through its source impedance
-vps vps 0 0.45
-vns vns 0 0.45
-rp vps vp 1k
-rn vns vn 1k
+* DAC idle, window closed
+xdac vdd 0 ib_dac vgp vgn 0 0 0 dac
 
-* Gm cell drives the virtual ground
-xgm vdd 0 ibg vcmg vp vn vgp vgn gm
-xdut vdd 0 ibi vcm vgp vgn y1p y1n rst int1
-
-* DAC output capacitance
-cdacp vgp 0 50f
-cdacn vgn 0 50f
+.include ../circuits/gm.spice
+.include ../circuits/dac.spice
 
 * 1 GOhm holds the operating point and is open at the loop crossover
 rdcp y1p vgp 1g
@@ -43,17 +33,13 @@ cwn y1n 0 20f
 vrst rsts 0 0
 rrst rsts rst 1k
 
-* loop probes across the opened output vias (driver side xdut.op, load side y1p)
-vip y1p xdut.op dc 0 ac 0
-vin y1n xdut.on dc 0 ac 0
+* loop probes between the output stage (op, on) and the y1 side
+vip y1p op dc 0 ac 0
+vin y1n on dc 0 ac 0
 iip 0 y1p dc 0 ac 0
 iin 0 y1n dc 0 ac 0
 
 .control
-* open the output vias, the probes close the loops instead
-alter @r.xdut.rvp[resistance] = 1e12
-alter @r.xdut.rvn[resistance] = 1e12
-
 op
 let vsupply = v(vdd)
 set vsupply = "$&vsupply"
@@ -87,7 +73,7 @@ foreach state 0 1 2
   ac dec 40 1k 2g
   let av = (v(y1p) - v(y1n))/2
   let ai = (i(vip) - i(vin))/2
-  let aol = mag((v(xdut.op) - v(xdut.on))/(v(vgp) - v(vgn)))
+  let aol = mag((v(op) - v(on))/(v(vgp) - v(vgn)))
   set pa = $curplot
 
   * differential: current injection

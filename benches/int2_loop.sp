@@ -1,11 +1,10 @@
 int2 differential and common-mode loop gain in phi1, phi2 and reset
+.param d1=0 d2=0 d3=0 d4=0
 
 vdd vdd 0 {vdd}
 
-* references and bias
-ibref vdd ibr 10u
-xref vdd 0 ibr vcm vcmg vqp vqn qref
-ibint vdd ibi 10u
+* references and bias from the front end
+.include front.inc
 
 * y1 held at the common mode through int1's output impedance
 ry1p vcm y1p 1k
@@ -20,7 +19,7 @@ bp2 p2 0 v = v(vdd)*(1 - v(s1))
 bp2b p2b 0 v = v(vdd)*v(s1)
 brst rst 0 v = v(vdd)*v(sr)
 
-xdut vdd 0 ibi vcm y1p y1n y2p y2n p1 p1b p1 p1b p2 p2b p2 p2b rst int2
+xdut vdd 0 ib_int2 vcm y1p y1n y2p y2n p1 p1b p1 p1b p2 p2b p2 p2b rst int2
 
 * real quantizer on y2, clock low
 vck ck 0 dc 0

@@ -1,13 +1,12 @@
 int2 step response with the real clockgen and quantizer, and y1 switch on-resistance
+.param d1=0 d2=0 d3=0 d4=0
 
 .include circuits/quantizer.spice
 
 vdd vdd 0 {vdd}
 
-* references and bias
-ibref vdd ibr 10u
-xref vdd 0 ibr vcm vcmg vqp vqn qref
-ibint vdd ibi 10u
+* references and bias from the front end
+.include front.inc
 
 * clock: six cycles from 10 ns, then held low after the falling edge at 285 ns, so the
 * last phi2 runs long enough to give y2's final value
@@ -31,7 +30,7 @@ by1n y1ns 0 v = v(vcm) + v(ofs) - 0.5*v(stp)
 ry1p y1ps y1p 1k
 ry1n y1ns y1n 1k
 
-xdut vdd 0 ibi vcm y1p y1n y2p y2n p1 p1b p1e p1eb p2 p2b p2e p2eb rst int2
+xdut vdd 0 ib_int2 vcm y1p y1n y2p y2n p1 p1b p1e p1eb p2 p2b p2e p2eb rst int2
 
 * real quantizer on y2, DAC steering gates on its outputs
 xq vdd 0 ck y2p y2n vqp vqn qup qdn quantizer

@@ -4,10 +4,13 @@ Key readout: power-up of the whole analog from a supply ramp, clock held low
 .csparam ramp_end={t_ramp}
 .tran 2n 20u 0 5n
 
-* Supply ramp and bias
+* Supply ramp, and the host's bias (1.2 V over 120 kOhm of high_po) coming up with it
 vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
-iref 0 ibias pwl(0 0 {t_ramp} 10u)
-rref 0 ibias 100meg
+vhost_bg host_bg 0 pwl(0 0 {t_ramp} 1.2)
+xrhost host_bg host_r 0 sky130_fd_pr__res_high_po w=1.41 l=520
+vhost_sense host_r 0 0
+fhost 0 ibias vhost_sense 1
+rhost ibias 0 100meg
 
 * The logic's reset state, clock held low
 .include $ROOT/benches/held_reset.inc

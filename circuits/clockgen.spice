@@ -37,15 +37,20 @@ xo2e e2 vss vss vdd vdd p2e sky130_fd_sc_hd__buf_2
 xo2eb e2 vss vss vdd vdd p2eb sky130_fd_sc_hd__inv_2
 
 * DAC window
-* The window opens a few gate delays after the rising edge, once the comparators have
+* The window opens ten delay cells after the rising edge, once the comparators have
 * decided, and closes on the falling edge itself, so it tracks the corner only at its start.
+* Six cells left the comparators at ss, -40 C only 40 ps ahead of the window.
 xw1 clkbuf vss vss vdd vdd w1 sky130_fd_sc_hd__dlygate4sd3_1
 xw2 w1 vss vss vdd vdd w2 sky130_fd_sc_hd__dlygate4sd3_1
 xw3 w2 vss vss vdd vdd w3 sky130_fd_sc_hd__dlygate4sd3_1
 xw4 w3 vss vss vdd vdd w4 sky130_fd_sc_hd__dlygate4sd3_1
 xw5 w4 vss vss vdd vdd w5 sky130_fd_sc_hd__dlygate4sd3_1
 xw6 w5 vss vss vdd vdd w6 sky130_fd_sc_hd__dlygate4sd3_1
-xwin rst clkbuf w6 vss vss vdd vdd win sky130_fd_sc_hd__and3b_2
+xw7 w6 vss vss vdd vdd w7 sky130_fd_sc_hd__dlygate4sd3_1
+xw8 w7 vss vss vdd vdd w8 sky130_fd_sc_hd__dlygate4sd3_1
+xw9 w8 vss vss vdd vdd w9 sky130_fd_sc_hd__dlygate4sd3_1
+xw10 w9 vss vss vdd vdd w10 sky130_fd_sc_hd__dlygate4sd3_1
+xwin rst clkbuf w10 vss vss vdd vdd win sky130_fd_sc_hd__and3b_2
 
 * estimated wire loads
 cw1 clkbuf vss 4f
@@ -66,6 +71,10 @@ cw15 w3 vss 2f
 cw16 w4 vss 2f
 cw19 w5 vss 2f
 cw20 w6 vss 2f
+cw21 w7 vss 2f
+cw22 w8 vss 2f
+cw23 w9 vss 2f
+cw24 w10 vss 2f
 cw17 d1 vss 2f
 cw18 d2 vss 2f
 .ends clockgen

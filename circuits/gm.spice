@@ -1,5 +1,5 @@
 * Telescopic Gm cell with low-threshold PMOS input pair and two-pair CMFB
-.subckt gm vdd vss ib vcmg vp vn vgp vgn
+.subckt gm vdd vss ib vcmg vp vn vgp vgn cmc cmg
 
 * bias: ib terminates in its own diode
 xnb1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 5 uA unit, long for mirror accuracy
@@ -70,21 +70,8 @@ xsb1 cmx vgn cmt cmt sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.
 xsb2 cmc vcmg cmt cmt sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdx cmx cmx vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdc cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirrors 1:1 into csp, csn
-* Via from the CMFB diode to the sink gates. The gm_cmfb bench opens it to
-* break the common-mode loop.
-rvcm cmc cmg mrcvia
+* The CMFB diode (cmc) and the sink gates (cmg) are separate pins, joined in the parent.
+* The gm_cmfb bench breaks the common-mode loop between them, which also works on the
+* extracted netlist, where a via would be a plain wire.
 
-* estimated wire loads, a few fF a net
-cw_pb pb vss 5f
-cw_tail tail vss 5f
-cw_dp dp vss 5f
-cw_dn dn vss 5f
-cw_pcas pcas vss 5f
-cw_ncas ncas vss 5f
-cw_sp sp vss 5f
-cw_sn sn vss 5f
-cw_cmt cmt vss 5f
-cw_cmx cmx vss 5f
-cw_cmc cmc vss 5f
-cw_cmg cmg vss 5f
 .ends gm

@@ -1,5 +1,5 @@
 * First integrator: two-stage Miller op-amp with Cint, CMFB and differential reset
-.subckt int1 vdd vss ib vcm vgp vgn y1p y1n rst
+.subckt int1 vdd vss ib vcm vgp vgn op on y1p y1n rst
 
 * bias
 xnb1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 5 uA unit
@@ -50,14 +50,14 @@ xrzn o1n zn vss sky130_fd_pr__res_high_po_0p35 l=2
 xccp zp op sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ about 0.4 pF
 xccn zn on sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* Vias from the output stage to y1. The int1_loop bench opens them to break
-* the differential and common-mode loops.
-rvp op y1p mrcvia
-rvn on y1n mrcvia
+* The output stage (op, on) and the y1 side (Cint, reset, CMFB sense) are separate pins,
+* joined in the parent. The int1_loop bench breaks both loops between them.
 
-* integrating capacitors, 1 pF
-xcip vgp y1p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcin vgn y1n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* integrating capacitors, 1 pF a side, each in two units drawn as a common centroid (P N N P)
+xcip1 vgp y1p sky130_fd_pr__cap_mim_m3_1 w=15.56 l=15.56
+xcip2 vgp y1p sky130_fd_pr__cap_mim_m3_1 w=15.56 l=15.56
+xcin1 vgn y1n sky130_fd_pr__cap_mim_m3_1 w=15.56 l=15.56
+xcin2 vgn y1n sky130_fd_pr__cap_mim_m3_1 w=15.56 l=15.56
 
 * differential reset
 xrg vgp rst vgn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low threshold, conducts up to 0.8 V at ss
@@ -72,16 +72,4 @@ xsb2 cmy vcm cmt cmt sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xdx cmx cmx vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirrors 1:2 into the CMFB loads
 xdy cmy cmy vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wire loads, a few fF a net
-cw_pb pb vss 5f
-cw_tail tail vss 5f
-cw_o1p o1p vss 5f
-cw_o1n o1n vss 5f
-cw_op op vss 5f
-cw_on on vss 5f
-cw_zp zp vss 5f
-cw_zn zn vss 5f
-cw_cmt cmt vss 5f
-cw_cmx cmx vss 5f
-cw_cmy cmy vss 5f
 .ends int1

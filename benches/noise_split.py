@@ -1,0 +1,73 @@
+"""Splits the integrated input noise that benches/noise.sp writes into the row's blocks and the bridge."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+# Devices of the column (bridge cells and their switches) and its drive, which the row leaves out
+BRIDGE = re.compile(r"^inoise_total(?:\.m|_r|\.r)?\.(?:xcol|xdrive)\.", re.I)
+TOTAL = "inoise_total"
+# The device shares must add up to the total within this fraction (of the squares)
+CLOSURE = 0.01
+
+
+class SplitError(ValueError):
+    pass
+
+
+def read_raw(text):
+    """Names and values of a one-point ASCII raw file."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SplitError(f"not an ASCII raw file: {error}") from None
+    names = [re.sub(r"^v\((.*)\)$", r"\1", line.split()[1]).lower() for line in lines[start:start + count]]
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) < count + 1:
+        raise SplitError(f"{len(numbers)} numbers for {count} variables")
+    values = [float(number) for number in numbers[1:count + 1]]
+    if not all(math.isfinite(value) for value in values):
+        raise SplitError("a share is not finite")
+    return dict(zip(names, values))
+
+
+def split(shares):
+    """Input noise of everything but the bridge, of the bridge alone, and in all, in volts rms."""
+    if TOTAL not in shares:
+        raise SplitError("no inoise_total in the file")
+    # One entry per device: a name that extends another by .x or _x is one of its sources
+    entries = sorted(name for name in shares if name.startswith(TOTAL) and name != TOTAL)
+    devices = {name: shares[name] for name in entries
+               if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in entries)}
+    if not devices:
+        raise SplitError("no device shares in the file")
+    total = shares[TOTAL] ** 2
+    summed = sum(value ** 2 for value in devices.values())
+    if abs(summed - total) > CLOSURE * total:
+        raise SplitError(f"the device shares add up to {math.sqrt(summed):g} V, not the total {math.sqrt(total):g} V")
+    bridge = sum(value ** 2 for name, value in devices.items() if BRIDGE.match(name))
+    rest = total - bridge
+    if rest < 0:
+        raise SplitError("the bridge's share exceeds the total")
+    return math.sqrt(rest), math.sqrt(bridge), math.sqrt(total)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    core, bridge, total = split(read_raw((folder / "noise_shares.raw").read_text()))
+    print(f"vn_uv = {core * 1e6:.6g}")
+    print(f"vn_bridge_uv = {bridge * 1e6:.6g}")
+    print(f"vn_total_uv = {total * 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, SplitError) as error:
+        print(f"noise_split: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,39 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("noise_split", Path(__file__).parent.parent / "benches" / "noise_split.py")
+noise_split = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(noise_split)
+
+CASES = Path(__file__).parent / "cases" / "noise"
+
+
+def shares(name):
+    return noise_split.read_raw((CASES / name).read_text())
+
+
+def test_bridge_is_split_from_the_row():
+    core, bridge, total = noise_split.split(shares("shares.raw"))
+    assert core == pytest.approx(math.sqrt(13) * 1e-6, rel=1e-6)
+    assert bridge == pytest.approx(math.sqrt(17) * 1e-6, rel=1e-6)
+    assert total == pytest.approx(math.sqrt(30) * 1e-6, rel=1e-6)
+
+
+def test_shares_that_do_not_add_up_fail():
+    with pytest.raises(noise_split.SplitError):
+        noise_split.split(shares("unbalanced.raw"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(noise_split.SplitError):
+        shares("garbled.raw")
+
+
+def test_missing_total_fails():
+    values = shares("shares.raw")
+    del values["inoise_total"]
+    with pytest.raises(noise_split.SplitError):
+        noise_split.split(values)
