@@ -9,8 +9,10 @@ Key readout: one cell converted by the whole circuit and the decision logic
 .param t_stop={t_release + cells * (cycles_allowed + 10) * 50n}
 .csparam vdd_level={vdd}
 .csparam cells_converted={cells}
-.tran 0.5n {t_stop} 0 0.5n
+.tran 0.5n {t_stop} 0 2n
 * A whole-circuit run at the global reltol of 1e-4 takes 23 s of CPU a cycle, twice the time of 1e-3.
+* A 2 ns step limit in place of 0.5 ns gave the same cycles within one at +-0.25 mV, tt, and
+* saves about 15 % of CPU (doc/failures/decide.rst).
 .option reltol=1e-3
 
 * Supply, bias and clock

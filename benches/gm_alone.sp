@@ -46,5 +46,13 @@ meas dc floor_v find out when follow=0.1 cross=1
 echo "floor_v = $&floor_v"
 let floor_margin_mv = 1e3*($vcmg_s - floor_v)
 echo "floor_margin_mv = $&floor_margin_mv"
+
+* How much of an output move reaches the cascodes' sources at the operating point
+let nmos_follow = follow[0]
+echo "nmos_follow = $&nmos_follow"
+dc vshift 0 0.01 2m
+let pmos_follow = deriv(v(xgm.dp))/deriv(v(og))
+let pmos_follow = pmos_follow[0]
+echo "pmos_follow = $&pmos_follow"
 .endc
 .end

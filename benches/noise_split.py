@@ -6,8 +6,11 @@ import re
 import sys
 from pathlib import Path
 
-# Devices of the column (bridge cells and their switches) and its drive, which the row leaves out
-BRIDGE = re.compile(r"^inoise_total(?:\.m|_r|\.r)?\.(?:xcol|xdrive)\.", re.I)
+# Devices of the column and its drive, which the row leaves out: the chains (resistors of the
+# column), the select switches (transistors of the column) and the drive
+CHAINS = re.compile(r"^inoise_total(?:_r|\.r)\.xcol\.", re.I)
+SWITCHES = re.compile(r"^inoise_total\.m\.xcol\.", re.I)
+DRIVE = re.compile(r"^inoise_total(?:\.m|_r|\.r)?\.xdrive\.", re.I)
 TOTAL = "inoise_total"
 # The device shares must add up to the total within this fraction (of the squares)
 CLOSURE = 0.01
@@ -37,7 +40,7 @@ def read_raw(text):
 
 
 def split(shares):
-    """Input noise of everything but the bridge, of the bridge alone, and in all, in volts rms."""
+    """Input noise in volts rms: the row (all but the bridge), the chains, the switches, the drive, and the total."""
     if TOTAL not in shares:
         raise SplitError("no inoise_total in the file")
     # One entry per device: a name that extends another by .x or _x is one of its sources
@@ -50,18 +53,20 @@ def split(shares):
     summed = sum(value ** 2 for value in devices.values())
     if abs(summed - total) > CLOSURE * total:
         raise SplitError(f"the device shares add up to {math.sqrt(summed):g} V, not the total {math.sqrt(total):g} V")
-    bridge = sum(value ** 2 for name, value in devices.items() if BRIDGE.match(name))
-    rest = total - bridge
+    parts = [sum(value ** 2 for name, value in devices.items() if pattern.match(name)) for pattern in (CHAINS, SWITCHES, DRIVE)]
+    rest = total - sum(parts)
     if rest < 0:
         raise SplitError("the bridge's share exceeds the total")
-    return math.sqrt(rest), math.sqrt(bridge), math.sqrt(total)
+    return (math.sqrt(rest), *(math.sqrt(part) for part in parts), math.sqrt(total))
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    core, bridge, total = split(read_raw((folder / "noise_shares.raw").read_text()))
+    core, chains, switches, drive, total = split(read_raw((folder / "noise_shares.raw").read_text()))
     print(f"vn_uv = {core * 1e6:.6g}")
-    print(f"vn_bridge_uv = {bridge * 1e6:.6g}")
+    print(f"vn_chains_uv = {chains * 1e6:.6g}")
+    print(f"vn_switches_uv = {switches * 1e6:.6g}")
+    print(f"vn_drive_uv = {drive * 1e6:.6g}")
     print(f"vn_total_uv = {total * 1e6:.6g}")
 
 

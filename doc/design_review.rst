@@ -108,12 +108,15 @@ not built yet, the table says so and names the part that brings it.
      - Devices written with m= share one mismatch draw.
      - minor
      - Matched devices are separate instances.
-     - offset bench on the schematic; against the extracted netlist not yet (layout part)
+     - offset bench, 30 samples in CI and 300 by ``make mismatch``, on the extracted Gm cell and
+       int1, whose fingers each draw their own mismatch
    * - R15
      - The low-threshold Gm pair reaches triode at ff with its well tied to its source.
      - minor
      - The pair's n-well is tied to vdd, and the virtual ground sits at 0.55 V.
-     - gm_cmfb bench (``sat_min_mv`` at every corner)
+     - gm_alone bench (``floor_v``, ``nmos_follow``, ``pmos_follow``) and the gm_headroom row
+       through a conversion (R24); the earlier ``sat_min_mv`` read device names, which the
+       extracted netlist does not keep
    * - S1
      - start driven from the host's clock can land in the setup window of a falling edge, and a
        start held high past done begins a second readout.

@@ -15,6 +15,9 @@ PERIOD = 50e-9
 # Allocations
 # Noise in uV rms (1 Hz to 1 MHz, input-referred), offset sigma in mV, current in uA at tt.
 NOISE_UV = {"gm": 12.0, "int1": 3.0, "dac": 3.0}
+# The bridge's own noise, which is not in the noise row but flips bits: the four chains, and the two
+# output switches (about 1.6 kOhm each, sqrt(2 x 4kTR x 1 MHz) = 7.3 uV)
+BRIDGE_NOISE_UV = {"chains": 6.0, "switches": 7.3}
 OFFSET_MV = {"gm": 0.28, "int1": 0.05, "dac": 0.10}
 CURRENT_UA = {"bridge": 230.0, "bias": 70.0, "gm": 120.0, "int1": 250.0, "dac": 20.0, "int2_quantizer": 200.0, "clocks": 80.0}
 
@@ -162,9 +165,11 @@ def read_figures(path):
 
 
 def budget(figures):
-    """Rows of (item, allocation, measured or None, limit) for noise, offset and current."""
+    """Rows of (item, allocation, measured or None, limit or None) for noise, offset and current."""
     return [
         ("noise, Gm and int1 (uV rms)", root_sum_square([NOISE_UV["gm"], NOISE_UV["int1"]]), figures.get("input_noise"), NOISE_LIMIT_UV),
+        ("noise, bridge chains (uV rms)", BRIDGE_NOISE_UV["chains"], figures.get("bridge_chain_noise"), None),
+        ("noise, bridge switches (uV rms)", BRIDGE_NOISE_UV["switches"], figures.get("bridge_switch_noise"), None),
         ("offset sigma, Gm, int1 and DAC (mV)", root_sum_square(OFFSET_MV.values()), figures.get("offset_sigma"), OFFSET_LIMIT_MV),
         ("supply current (mA)", sum(CURRENT_UA.values()) / 1000, figures.get("supply_current"), CURRENT_LIMIT_MA),
     ]
@@ -185,7 +190,8 @@ def main(argv=None):
     figures = read_figures(arguments.figures) if arguments.figures else {}
     for item, allocation, measured, limit in budget(figures):
         shown = "not measured" if measured is None else f"{measured:.4g}"
-        print(f"{item}: allocation {allocation:.3g}, measured {shown}, limit {limit:g}")
+        bound = "none in the specification" if limit is None else f"{limit:g}"
+        print(f"{item}: allocation {allocation:.3g}, measured {shown}, limit {bound}")
     return 0
 
 

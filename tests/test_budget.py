@@ -69,16 +69,17 @@ def test_root_sum_square():
 
 def test_allocations_fit_the_limits():
     rows = budget.budget({})
-    assert [round(row[1], 3) for row in rows] == [12.369, 0.301, 0.97]
-    assert all(row[1] <= row[3] for row in rows)
+    assert [round(row[1], 3) for row in rows] == [12.369, 6.0, 7.3, 0.301, 0.97]
+    assert all(row[1] <= row[3] for row in rows if row[3] is not None)
 
 
 # Figures from a signoff run
 def test_read_figures_takes_the_worst_corner():
     figures = budget.read_figures(CASES / "values.csv")
-    assert figures == {"input_noise": 16.9623, "offset_sigma": 0.31375, "supply_current": 0.700282, "quarter_mv_cycles": 162.0}
+    assert figures == {"input_noise": 16.9623, "bridge_chain_noise": 9.1, "bridge_switch_noise": 6.2, "offset_sigma": 0.31375,
+                       "supply_current": 0.700282, "quarter_mv_cycles": 162.0}
     measured = [row[2] for row in budget.budget(figures)]
-    assert measured == [16.9623, 0.31375, 0.700282]
+    assert measured == [16.9623, 9.1, 6.2, 0.31375, 0.700282]
 
 
 def test_read_figures_in_either_order():

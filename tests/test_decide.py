@@ -51,3 +51,31 @@ def test_deviation_with_a_dead_bridge_fails():
         decide.deviation(2e-3, 1e-3, 1e-3)
     with pytest.raises(decide.BenchError):
         decide.deviation(2e-3, 1e-3, -1e-3)
+
+
+INLINE = CASES / "inline"
+
+
+def test_inline_drops_circuits_the_netlist_defines():
+    text = decide.inline(INLINE / "benches" / "deck.sp", {"listed"})
+    assert ".subckt parent" in text
+    assert ".subckt listed" not in text
+    assert "rpart a b 1k" in text
+    assert ".include" not in text
+
+
+def test_inline_keeps_circuits_the_netlist_lacks():
+    text = decide.inline(INLINE / "benches" / "deck.sp", set())
+    assert ".subckt listed" in text and ".subckt parent" in text
+
+
+def test_inline_refuses_a_loop():
+    with pytest.raises(decide.BenchError):
+        decide.inline(INLINE / "benches" / "loop.inc", set())
+
+
+def test_inline_fails_on_a_missing_file(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include nothing.inc\n")
+    with pytest.raises(FileNotFoundError):
+        decide.inline(deck, set())

@@ -16,9 +16,11 @@ def shares(name):
 
 
 def test_bridge_is_split_from_the_row():
-    core, bridge, total = noise_split.split(shares("shares.raw"))
+    core, chains, switches, drive, total = noise_split.split(shares("shares.raw"))
     assert core == pytest.approx(math.sqrt(13) * 1e-6, rel=1e-6)
-    assert bridge == pytest.approx(math.sqrt(17) * 1e-6, rel=1e-6)
+    assert chains == pytest.approx(4e-6, rel=1e-6)
+    assert switches == pytest.approx(1e-6, rel=1e-6)
+    assert drive == 0
     assert total == pytest.approx(math.sqrt(30) * 1e-6, rel=1e-6)
 
 

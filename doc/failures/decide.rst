@@ -23,3 +23,15 @@ tighter truncation.
 
 A check of the looser reltol was made at tt and +0.25 mV. The same conversion with reltol 1e-4
 decided in 153 cycles and with 1e-3 in 154, both with the right bit.
+
+Time points set by the step limit
+---------------------------------
+
+A conversion spent about 167 time points a cycle at tt. Binning them by the phase of the cycle
+showed a flat floor of five points every 2.5 ns outside the clock edges, which is the 0.5 ns step
+limit and not the circuit. With a 2 ns limit the +-0.25 mV conversions at tt decided in 135 and
+136 cycles against 134 and 135 with 0.5 ns, both with the right bit, for 2.4 against 2.8 s of CPU
+a cycle (runs with the drawn Gm cell and int1 extracted, two at a time on a loaded machine). The
+deck keeps the 2 ns limit. The lowest Gm output common mode that the run sees came out 16 mV lower
+with it (0.488 against 0.504 V), so the headroom row reads the coarser run, which errs on the
+safe side.

@@ -1,0 +1,3 @@
+Deck with nested includes
+.include part.inc
+.end

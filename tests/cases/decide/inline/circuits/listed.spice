@@ -1,0 +1,3 @@
+.subckt listed a b
+r1 a b 1k
+.ends listed

@@ -1,0 +1,3 @@
+.subckt parent a b
+xl a b listed
+.ends parent

@@ -63,13 +63,20 @@ comparator timing, clock non-overlap, and the offset bench against a planted 1.0
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| ibias | input | 10 uA reference current into the pin |
+| ibias | input | reference current into the pin, 10 uA at 27 C (see the bias contract below) |
 | clk | input | 20 MHz, 1.8 V CMOS |
 | rst_n | input | asynchronous reset, active low, released through two falling-edge flops |
 | start | input | starts a readout of the 16 cells on its rising edge, high for at least two clock periods; ignored while busy |
 | key[15:0] | output | bit of cell i at position i, held until the next accepted start |
 | undecided[15:0] | output | cells that reached 511 cycles, held until the next accepted start |
 | done, busy | output | readout finished (held until the next accepted start), readout running |
+
+The host makes ibias as a bandgap voltage of 1.2 V over 120 kOhm of the kit's high_po resistor
+(sky130_fd_pr__res_high_po, w = 1.41 um, l = 520 um) on the same die, and mirrors it into the pin
+through a mirror that stays saturated with the pin at up to 1 V. ibias then follows the high_po
+sheet and its temperature coefficient, and every level inside the readout (bridge bottom, vcm, vcmg,
+the thresholds) is this current times a high_po resistor, so the levels hold over the corners. Every
+bench models the host this way (benches/host.inc).
 
 start may come from another clock domain. It passes two falling-edge flops, and only its rising
 edge acts, so a start that stays high past done does not begin a second readout.
