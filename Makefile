@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout bench-logic decide-typical budget test check crossings mismatch clean
+.PHONY: all rtl layout bench-logic decide-typical budget test check crossings mismatch noise-schematic clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := gm int1
@@ -48,6 +48,10 @@ crossings: rtl layout
 # Outside CI: the offset bench over 300 mismatch samples at tt
 mismatch: layout
 	$(SIGNOFF) sim signoff/keyread.toml offset --corner tt --samples 300 --out build/mismatch > build/mismatch.txt 2>&1; tail -n 5 build/mismatch.txt
+
+# Outside CI: the noise row on the schematics of the Gm cell and int1, beside CI's extracted run
+noise-schematic:
+	$(SIGNOFF) sim signoff/keyread.toml noise --schematic --corner tt,ss,ff -j 3 --out build/noise-schematic > build/noise-schematic.txt 2>&1; grep "^row\|^noise" build/noise-schematic.txt
 
 budget:
 	$(PYTHON) -m model.budget $(wildcard build/signoff/keyread/spec/values.csv)

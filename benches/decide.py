@@ -79,7 +79,6 @@ def subcircuits(netlist):
 
 
 def run_deck(body, name, folder, header, netlist):
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / f"{name}.sp"
     text = body.replace("$ROOT", str(ROOT))
     title, rest = text.split("\n", 1)

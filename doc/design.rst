@@ -14,9 +14,26 @@ so a decision takes about sqrt(768 VFS / |vin|) cycles. At VFS = 6 mV that is 13
 
     VFS = I_dac * T_window / (Gm * T_clock)
 
-and with 8 uA (dac bench), a 22.6 ns window (clockgen bench) and 0.47 mS (gm_cmfb bench) it
-comes to about 7.7 mV at tt. The decide bench at tt and +2 mV took 54 cycles, which fits 7.7 mV.
-All of these are schematic figures from the CI run that the README cites.
+The DAC moves 6.7 uA between the two virtual grounds (a third of its 10 uA in the sink and a third
+in the source), the window is 21.0 ns at tt and the Gm cell gives 0.46 mS, which comes to 6.0 mV.
+The offset bench measures VFS directly, from the input that balances the DAC steered to +1 and to
+-1, times the window duty of a clockgen transient in the same run. Since the DAC current is a
+fixed share of ibias and the Gm pair runs near weak inversion, VFS follows the Gm's gm/Id and
+rises with temperature, from about 5.3 mV at ss, -40 C to 7.0 mV at ff, 85 C. A DAC current that
+tracks the Gm's transconductance would flatten that, but the decision cycles move only with the
+square root of VFS (7 % over that spread), and a replica or constant-gm bias would bring its own
+mismatch and noise, so we kept the fixed share.
+
+Bias contract
+-------------
+
+The host makes ibias as a 1.2 V bandgap voltage over 120 kOhm of the kit's high_po resistor on
+the same die (README, ports). Every level inside the readout is ibias times another high_po
+resistor: the bridge bottom (25 kOhm, 0.25 V), vcm and vcmg from the qref string, and the
+thresholds. Sheet and temperature then cancel, and the levels hold over the corners while ibias
+itself moves by about +-12 % with the sheet. Every bench models the host this way
+(benches/host.inc), and the block benches take their levels from the real bias block, qref, the
+bridge drive and the column (benches/front.inc), not from fixed sources.
 
 Blocks
 ------
@@ -40,12 +57,14 @@ readout draws 0.70 mA from vdd at tt during a conversion (decide bench, schemati
        times 25 kOhm of poly, with a replica of the chain mix (0.625 R) below it
    * - gm
      - Telescopic, 8 low-threshold PMOS units a side (4,000 um2), n-well at vdd, PMOS and NMOS
-       cascodes, two-pair CMFB
+       cascodes, two-pair CMFB. Drawn (layout/gm.tcl)
    * - int1
-     - Two-stage Miller op-amp with a low-threshold pair, 1 pF of MIM on each side, differential
-       reset
+     - Two-stage Miller op-amp with a low-threshold pair, 1 pF of MIM on each side (two units),
+       differential reset. Drawn (layout/int1.tcl)
    * - dac
-     - Two cascoded 8 uA sinks, steered to vgp, vgn or a dump held near 0.55 V
+     - Push-pull pair of a cascoded NMOS sink and a cascoded PMOS source of 3.3 uA each,
+       steered together: +1 sinks from vgn and sources into vgp, -1 the reverse, and 0 sends
+       both to one dump held near vcmg. The common-mode current is only their mismatch
    * - int2
      - Single-stage OTA, Ci = 0.4 pF, Cs = Cff = 0.2 pF, low-threshold transmission gates on y1
    * - strongarm, quantizer
@@ -54,7 +73,8 @@ readout draws 0.70 mA from vdd at tt during a conversion (decide bench, schemati
      - Poly string on 10 uA: vcm 0.5 V, vcmg 0.55 V, vqp and vqn 20 mV either side of vcm
    * - clockgen
      - Kit cells: non-overlapping phi1 and phi2 with early phases, comparator clock and a DAC
-       window gated off by int_rst
+       window that opens ten delay cells after the rising edge, closes on the falling edge and
+       is gated off by int_rst
 
 Levels and signs
 ----------------
@@ -71,8 +91,8 @@ Clocking
 --------
 
 The comparators fire on the rising edge of clk, and their latches hold q until the next one. The
-DAC window opens 2.0 to 2.8 ns after the rising edge (clockgen bench over the corners), once q is
-valid, and closes on the falling edge. phi1 ends just after the falling edge, so int2's sample
+DAC window opens about 3.5 to 4.5 ns after the rising edge, 1.3 ns or more after q is valid
+(comparator bench over the corners), and closes on the falling edge. phi1 ends just after the falling edge, so int2's sample
 holds this cycle's DAC charge, and phi2 runs to just after the next rising edge. The logic runs on the falling edge of clk.
 
 Where the design departs from its plan
@@ -90,5 +110,34 @@ Where the design departs from its plan
   corner (see doc/failures/decide.rst).
 * The int2 loop lies wholly inside its subcircuit, so int2_loop takes the loop gain from current
   injections at inner nodes and a two-port calculation (benches/int2_loop.py) in phi1, phi2 and
-  reset. int1's and the Gm's loops each run through one real via resistor, which the loop benches
-  open with ``alter`` and close again with a Tian probe.
+  reset.
+* int1's and the Gm's loops each pass between two pins of the cell that the parent joins (int1's
+  op beside y1p, the Gm's cmc beside cmg). The loop benches put a Tian probe between them, which
+  works the same on the extracted netlists.
+* The DAC is a push-pull pair rather than two sinks. With sinks alone half the DAC current left
+  the Gm outputs as common mode, which pulled them 85 mV down in every window (R24).
+* The noise row's figure leaves out the bridge. The bench feeds the Gm from the real cell, and
+  benches/noise_split.py sorts the integrated noise by device into the row's part and the
+  chains, switches and drive, which the error budget carries as terms of their own.
+
+Layout
+------
+
+The Gm cell and int1 are drawn by short Magic scripts that place the kit's device generators
+(``make layout``). Every bench in signoff/keyread.toml then simulates their extracted netlists,
+with their wiring capacitance in place of the estimated loads.
+
+The Gm cell (212 x 150 um) has its 16 input units, each 5 fingers of 25/4, in two rows of eight
+as ABBAABBA over BAABBAAB, with a dummy at each row end, an n-tap guard ring at vdd and a tap strip
+between the rows. vp and vn run on mirrored tracks between the rows and dp and dn leave on
+metal-3 lines of equal length, so the extracted capacitances of the two sides agree within 1 %.
+The NMOS sinks and the CMFB sinks are interleaved in one row with dummies inside a p-tap ring.
+
+int1 (105 x 53 um) has its pair as dummy, A, B, B, A, dummy in an n-well on tail inside its
+guard ring, and its two Cint as four MIM units in a P N N P row with the same routing to both
+sides. Everything else (loads, second stage, Miller caps and nulling resistors) is mirrored
+about the centre line.
+
+.. image:: plots/layout_gm.png
+
+.. image:: plots/layout_int1.png

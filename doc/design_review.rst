@@ -4,8 +4,10 @@ Design review
 The plan of the readout was reviewed before any circuit was drawn, by reading the kit's model
 cards and by hand calculation, with nothing simulated. Each finding below keeps its ID, its
 failing case, how serious it is, the fix now in the design, and the test or run that covers it.
-A second reading of the plan and the specification added the cases S1 and S2. Where a cover is
-not built yet, the table says so and names the part that brings it.
+A second reading of the plan and the specification added the cases S1 and S2. A review of the
+first whole circuit, with three blocks run at the crossings and a typical conversion's waveforms,
+added R16 to R24. Where a cover is not built yet, the table says so and names the part that
+brings it.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +132,76 @@ not built yet, the table says so and names the part that brings it.
      - serious
      - int1_loop and int2_loop run in phi1, in phi2 and in reset, and report the lowest margin.
      - int1_loop and int2_loop (``pm_phi1_deg``, ``pm_phi2_deg``, ``pm_reset_deg``)
+   * - R16
+     - VFS = I Tw / (Gm T) came to 7.7 mV at tt (8 uA, 22.6 ns, 0.47 mS), about 8.5 mV at ff,
+       while the dac bench printed 6.1 mV from an assumed 0.5 mS and a 19 ns window.
+     - serious
+     - The DAC is a push-pull pair whose sink and source each carry a third of the DAC's 10 uA,
+       sized with the real window (21.0 ns at tt after R19) for 6 mV at tt. Its current stays a
+       fixed share of ibias, so VFS follows the Gm's gm/Id and rises with temperature (5.3 mV at
+       ss, -40 C to 7.0 mV at ff, 85 C). The offset bench measures VFS from the balances with the
+       DAC steered to +1 and -1, times the window duty from a clockgen transient in the same run.
+     - vfs_typical (6 mV within 10 % at tt) and vfs_corners (3.5 to 9.0 mV at every corner)
+   * - R17
+     - vref, vcm and vcmg were 10 uA times high_po, so every level moved with the sheet: at ff,
+       85 C, 1.62 V with res high the drop was 0.47 V and the Gm's PMOS cascode kept 35 mV. The
+       block benches held 0.45, 0.5 and 0.55 V from fixed sources.
+     - serious
+     - The bias contract: the host makes ibias as 1.2 V over 120 kOhm of the same high_po
+       (README, ports), so every I times R level stays put. Every bench models the host
+       (benches/host.inc), and the block benches take their levels from bias, qref, the bridge
+       drive and the column (benches/front.inc).
+     - bridge_drop and bridge_common_mode at every corner, the crossings record
+       (doc/crossings.rst)
+   * - R18
+     - The noise bench had w=4 output switches where the cell has w=1, noiseless chains and a
+       50 fF DAC, so it read 17.7 against 21.1 uV.
+     - serious
+     - The noise bench feeds the Gm from the column's selected cell and loads it with int1, the
+       real DAC and int2's load. A script sorts the integrated noise by device into the row's
+       figure and the chains, switches and drive. The error budget carries chain and switch
+       terms.
+     - input_noise (the row), bridge_chain_noise and bridge_switch_noise (stretch rows), test
+       cases of benches/noise_split.py
+   * - R19
+     - The comparator's time row allowed 4 ns while the DAC window opened 2.0 to 2.8 ns after the
+       edge. Measured with the real clock generator, q was valid only 40 ps ahead of the window at
+       ss.
+     - minor
+     - The window now opens ten delay cells after the edge (was six), which leaves 1.3 ns at ss.
+       The comparator bench clocks the quantizer from clockgen and loads it with the DAC, and
+       times both in one run.
+     - comparator_window_margin at every corner
+   * - R20
+     - dac_match could not fail, because the two sinks matched by symmetry with no mismatch draw.
+     - minor
+     - +1 and -1 now use the same two devices, and dac_match takes 30 mismatch samples with a
+       3 sigma statistic.
+     - dac_match (30 samples), offset bench's ``vos_dac_mv``
+   * - R21
+     - bridge_loop loaded the regulator with 1 pF for the Gm input.
+     - minor
+     - bridge_loop instantiates the Gm cell with int1 and the idle DAC behind it. The margin fell
+       from 75 to about 60 degrees at ss.
+     - bridge_drive_phase_margin at every corner
+   * - R22
+     - Only cell 0 was ever converted on transistors, so a cell change and its settling never ran.
+     - minor
+     - The two_cells run converts cell 0 at +2 mV and then cell 1 at -2 mV through the logic.
+     - second_cell_correct and second_cell_cycles at tt
+   * - R23
+     - The offset bench used the tt window at every corner, and its planted case exercised only
+       the Gm and int1 balance.
+     - minor
+     - The window duty comes from a clockgen transient in the same run, and a second planted case
+       adds 1 uA to the +1 sink with a known answer.
+     - offset_planted_error and offset_dac_planted_error at tt
+   * - R24
+     - The DAC sank from one side only, so the Gm output common mode fell from 0.55 to about
+       0.465 V in every window with q nonzero, and the saturation row was taken at DC.
+     - minor
+     - The push-pull DAC returns its common-mode current, which leaves a common-mode charge under
+       1 fC a window. gm_alone finds the lowest output level at which the Gm's NMOS cascodes
+       still hold their sources, and the decide bench compares it with the lowest output common
+       mode of the conversion.
+     - gm_headroom at every corner and both signs, dac_cm_charge at every corner

@@ -18,3 +18,13 @@ In this model set the kit cells come out slightly faster at ss (-40 C) than at t
 while the comparator needs 1.9 ns at ss for a 1 mV overdrive. With four delay cells
 the window opened at 1.9 ns at ss, so the previous q could reach the DAC. The window
 path now has six cells.
+
+Window start against the comparator, fed from clockgen
+------------------------------------------------------
+
+With the comparator bench clocked from clockgen itself and the quantizer loading the DAC's
+steering gates, q was valid only 40 ps before the window opened at ss (six cells), where the
+comparator takes 1.96 ns from its clock. The delay cells come out at only 0.3 to 0.4 ns each in
+this model set, against the 1.0 ns at ss that the plan assumed. The window path now has ten
+cells, which leaves 1.3 ns at ss and shortens the window at tt from 22.6 to 21.0 ns. The DAC was
+sized against the shorter window (comparator and clockgen benches, schematic, at tt, ss, ff).

@@ -31,3 +31,24 @@ Fixed sinks close to the edge of saturation
 The NMOS cascode gate diode (2/6) left the sinks with 0.2 V, only 70 to 80 mV
 above vdsat. A weaker diode (1.4/6) raises the sink drains to about 0.35 V and
 the margin to 130 mV or more, while the NMOS cascodes keep 160 mV.
+
+Saturation row on device names
+------------------------------
+
+The saturation row read each device's vds and vdsat by name, which the extracted netlist does not
+keep. It was replaced by a measure on nets alone. gm_alone holds the outputs at vcmg, opens the
+CMFB at its operating point and sweeps the outputs down. The floor is the output level at which
+the sink node follows a tenth of the output's move, so the NMOS cascode's gain has fallen to
+about ten. The decide bench compares that floor with the lowest output common mode of the
+conversion (the gm_headroom row).
+
+Transconductance below its range at the hot, fast crossing
+----------------------------------------------------------
+
+With the host's bias following the high_po sheet, the Gm's tail current falls about 12 % with
+res high, and the near-weak-inversion pair loses gm with temperature. At ff, 85 C, 1.62 V with res
+high the gm_alone bench gave 0.356 mS, below the 0.375 mS floor of the project's own row, and
+0.610 mS at ss, -40 C with res low. The spread is 1.7 to 1, more than the row's 1.67 to 1, so no
+centring of the tail current meets both ends. The full scale follows the same gm/Id and stays in
+its range (5.3 to 7.0 mV), and the noise row holds, so the crossing stands in signoff/pending
+with its figure. A tail current that tracks absolute temperature would close it.

@@ -24,3 +24,19 @@ crossing measure found nothing and the whole run was voided. The benches now
 measure a crossing only when the loop gain exceeds one somewhere, and report
 180 deg otherwise. The open-loop gain is measured in phi1 only, where it does
 cross unity.
+
+Loop-break vias vanish on extraction
+------------------------------------
+
+A via is a plain wire in an extracted netlist, so the resistors that the loop benches opened with
+``alter`` would not exist once int1 and the Gm cell are drawn. Device names are not kept either.
+The two sides of each break are now separate pins of the cell (int1's op and on beside y1p and
+y1n, the Gm's cmc beside cmg), joined by one net in the parent. The loop benches put the Tian
+probe between the pins, which works the same on the schematic and the extracted netlist.
+
+Wire-load capacitors in a drawn cell's schematic
+------------------------------------------------
+
+LVS refuses ideal elements in the schematic, and the estimated wire loads of int1 and the Gm
+cell were ideal capacitors. A drawn block loses them anyway, since its extracted netlist carries
+the real wiring capacitance, so they were removed from both schematics.

@@ -84,8 +84,9 @@ edge acts, so a start that stays high past done does not begin a second readout.
 ## Tools
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with
-XSPICE and d_cosim for Icarus, Icarus Verilog 13, Python 3 with NumPy and pytest, GNU make, and the
-sky130A PDK under `$PDK_ROOT`. `signoff run` prints one verdict as its last line, and only
+XSPICE and d_cosim for Icarus, Icarus Verilog 13, Magic and Netgen (layout, extraction and LVS),
+KLayout (DRC, and the layout pictures), Python 3 with NumPy and pytest, GNU make, and the sky130A
+PDK under `$PDK_ROOT`. `signoff run` prints one verdict as its last line, and only
 SIGNOFF PASS is signed off. While rows stand in [signoff/pending](signoff/pending), the verdict is
 SIGNOFF OPEN.
 
@@ -93,11 +94,15 @@ SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the RTL for the whole-circuit benches and runs the typical-corner decision at +2 mV and -2 mV |
-| `make check` | runs what CI runs: `signoff run` on every configuration in signoff/, then the tests |
+| `make` | builds the RTL and the two layouts, and runs the typical-corner decision at +2 mV and -2 mV |
+| `make layout` | draws the Gm cell and int1 with Magic (build/layout/gm.gds, int1.gds) |
+| `make check` | runs what CI runs: `signoff run` on every configuration in signoff/ (keyread, gm, int1), then the tests |
 | `make test` | the project's own tests (pytest on the budget, the bench measurements and their cases) |
 | `make bench-logic` | the self-checking logic testbench in Icarus |
 | `make budget` | the error budget and the loop coefficients |
+| `make crossings` | outside CI: every block bench and the +-0.25 mV decision at the three crossings ([doc/crossings.rst](doc/crossings.rst)) |
+| `make mismatch` | outside CI: the offset bench over 300 mismatch samples at tt ([doc/crossings.rst](doc/crossings.rst)) |
+| `make noise-schematic` | outside CI: the noise row on the schematics of the Gm cell and int1 |
 | `signoff sim signoff/keyread.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 The test command is `make test`.
@@ -121,9 +126,11 @@ The whole of `.ci/run` took 1297 s of wall time on 8 cores, 991 s of it in the s
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file, with the reasons for its sizes beside the devices |
+| layout/ | Magic scripts that draw the Gm cell and int1, and the script that renders their pictures |
+| crossings/ | the configuration of the crossing runs, outside CI |
 | benches/ | ngspice decks, the decide command, and the logic testbench |
 | rtl/ | keyread_ctrl.sv |
 | model/ | the Python error budget and loop model |
-| signoff/ | the configuration, the copied limits and the pending list |
+| signoff/ | the configurations (keyread, gm, int1), the copied limits and the pending list |
 | tests/ | tests, cases/ for inputs written here, faults/ for the planted faults |
-| doc/ | design, design review and design-failure notes |
+| doc/ | design, design review, crossings record, design-failure notes and plots |
