@@ -47,7 +47,7 @@ crossings: rtl layout
 
 # Outside CI: the offset bench over 300 mismatch samples at tt
 mismatch: layout
-	$(SIGNOFF) sim signoff/keyread.toml offset --corner tt --samples 300 --out build/mismatch > build/mismatch.txt 2>&1; tail -n 5 build/mismatch.txt
+	$(SIGNOFF) sim signoff/keyread.toml offset --corner tt --samples 300 -j $(JOBS) --out build/mismatch > build/mismatch.txt 2>&1; tail -n 5 build/mismatch.txt
 
 # Outside CI: the noise row on the schematics of the Gm cell and int1, beside CI's extracted run
 noise-schematic:
