@@ -185,3 +185,35 @@ Icarus (build/crossings-decide.txt). Every conversion gave the right bit.
      - 0.90
      - 0.52
      - 0.66
+
+Offset over 300 mismatch samples
+--------------------------------
+
+``make mismatch`` runs the offset bench over 300 mismatch samples at tt, with fixed seeds, on the
+extracted Gm cell and int1 (build/mismatch.txt). Every finger of the drawn input pairs draws its
+own mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - 300 samples at tt
+   * - input-referred offset sigma, Gm, int1 and DAC (mV)
+     - 0.4 or less
+     - 0.298
+   * - its Gm and int1 part, sigma (mV)
+     -
+     - 0.298
+   * - its DAC part, sigma (mV)
+     -
+     - 0.0014
+   * - offset range over the samples (mV)
+     -
+     - -0.876 to 0.939
+   * - VFS range over the samples (mV)
+     -
+     - 5.73 to 6.38
+
+The DAC's part is small because +1 and -1 use the same sink and source, so only the switches
+can tell them apart.
