@@ -16,7 +16,7 @@ def shares(name):
 
 
 def test_bridge_is_split_from_the_row():
-    core, chains, switches, drive, total = noise_split.split(shares("shares.raw"))
+    core, chains, switches, drive, total = noise_split.split(shares("shares.txt"))
     assert core == pytest.approx(math.sqrt(13) * 1e-6, rel=1e-6)
     assert chains == pytest.approx(4e-6, rel=1e-6)
     assert switches == pytest.approx(1e-6, rel=1e-6)
@@ -26,16 +26,16 @@ def test_bridge_is_split_from_the_row():
 
 def test_shares_that_do_not_add_up_fail():
     with pytest.raises(noise_split.SplitError):
-        noise_split.split(shares("unbalanced.raw"))
+        noise_split.split(shares("unbalanced.txt"))
 
 
 def test_garbled_file_fails():
     with pytest.raises(noise_split.SplitError):
-        shares("garbled.raw")
+        shares("garbled.txt")
 
 
 def test_missing_total_fails():
-    values = shares("shares.raw")
+    values = shares("shares.txt")
     del values["inoise_total"]
     with pytest.raises(noise_split.SplitError):
         noise_split.split(values)

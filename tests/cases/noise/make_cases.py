@@ -31,6 +31,6 @@ entries = [
     ("inoise_total_r.xcol.x0.r1l", chain),
     ("inoise_total_r.xcol.x0.r1l_thermal", chain),
 ]
-(FOLDER / "shares.raw").write_text(raw(entries))
-(FOLDER / "unbalanced.raw").write_text(raw([entries[0], ("inoise_total", 2 * total)] + entries[2:]))
-(FOLDER / "garbled.raw").write_text(raw(entries).replace("No. Variables: 11", "No. Variables: eleven"))
+(FOLDER / "shares.txt").write_text(raw(entries))
+(FOLDER / "unbalanced.txt").write_text(raw([entries[0], ("inoise_total", 2 * total)] + entries[2:]))
+(FOLDER / "garbled.txt").write_text(raw(entries).replace("No. Variables: 11", "No. Variables: eleven"))
