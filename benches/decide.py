@@ -1,7 +1,7 @@
 """Whole-circuit decision of one or two cells at the corner and input that signoff sets.
 
-With --cells 2 the logic converts cell 0 at +vin and then cell 1 at -vin, and the figures are the
-second cell's. With --cycles N the run stops N cycles after the release and reports the sum of q.
+With --cells 2 the logic converts cell 0 at +4 vin, which saturates the loop and decides in a few
+tens of cycles, and then cell 1 at -vin, and the figures are the second cell's. With --cycles N the run stops N cycles after the release and reports the sum of q.
 """
 
 import argparse
@@ -113,6 +113,7 @@ def main():
     body = re.sub(r"(?m)^\.param vin=.*$", f".param vin={vin!r}", body)
     body = re.sub(r"(?m)^\.param dev=.*$", f".param dev={dev!r}", body)
     if options.cells == 2:
+        body = re.sub(r"(?m)^\.param dev=.*$", f".param dev={4 * dev!r}", body)
         body = re.sub(r"(?m)^\.param dev2=.*$", f".param dev2={-dev!r}", body)
         body = re.sub(r"(?m)^\.param cells=.*$", ".param cells=2", body)
         body = body.replace("stop when v(ctl_sel1) > 1.5", "stop when v(ctl_sel2) > 1.5")
