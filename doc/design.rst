@@ -15,7 +15,8 @@ so a decision takes about sqrt(768 VFS / |vin|) cycles. At VFS = 6 mV that is 13
     VFS = I_dac * T_window / (Gm * T_clock)
 
 The DAC moves 6.7 uA between the two virtual grounds (a third of its 10 uA in the sink and a third
-in the source), the window is 21.0 ns at tt and the Gm cell gives 0.46 mS, which comes to 6.0 mV.
+in the source), the window is 21.0 ns at tt and the Gm cell gives 0.46 mS, which comes to 6.0 mV
+(offset and gm_alone benches in the CI run that the README cites).
 The offset bench measures VFS directly, from the input that balances the DAC steered to +1 and to
 -1, times the window duty of a clockgen transient in the same run. Since the DAC current is a
 fixed share of ibias and the Gm pair runs near weak inversion, VFS follows the Gm's gm/Id and
@@ -40,7 +41,8 @@ Blocks
 
 Every block is one subcircuit in circuits/, with the reason for each size beside the device. The
 column, the quantizer and the top (keyread) are parents that only the benches include. The whole
-readout draws 0.70 mA from vdd at tt during a conversion (decide bench, schematic).
+readout draws 0.695 mA from vdd at tt during a conversion (decide bench in the CI run that the
+README cites, extracted core).
 
 .. list-table::
    :header-rows: 1

@@ -187,7 +187,9 @@ brings it.
    * - R22
      - Only cell 0 was ever converted on transistors, so a cell change and its settling never ran.
      - minor
-     - The two_cells run converts cell 0 at +2 mV and then cell 1 at -2 mV through the logic.
+     - The two_cells run converts cell 0 at +8 mV, which saturates both integrators, and then
+       cell 1 at -2 mV through the logic, so cell 1's eight settle cycles also recover the loop
+       from saturation.
      - second_cell_correct and second_cell_cycles at tt
    * - R23
      - The offset bench used the tt window at every corner, and its planted case exercised only

@@ -26,37 +26,63 @@ under [doc/failures](doc/failures).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/keyread.toml`, as `.ci/run` runs it on a clean
-clone (build/signoff/keyread/spec/table.md of that run). Every circuit figure is from the schematic
-(hand-written SPICE with estimated wire loads and junction areas). No block is drawn yet, so no
-figure is from an extracted layout, and the model is not built yet. The worst case over tt, ss and
-ff is given, with its corner.
+Every figure below comes from one clean-clone run of `.ci/run` on 2026-12-21, as it runs `signoff
+run` on signoff/keyread.toml, gm.toml and int1.toml (build/signoff/NAME/spec/table.md of that run),
+except where a row names a make target that runs outside CI. The Gm cell and int1 are drawn, so
+every bench simulates their netlists extracted from the layout (wiring capacitance, no resistance),
+and every other block from its schematic with estimated wire loads and junction areas. That is
+the meaning of "extracted core" below. signoff labels such mixed runs "schematic" in its table.
+The worst case over tt, ss and ff is given, with its corner. The model is not built yet.
 
 | Row of the specification | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Cycles to a decision at +-0.25 mV | at most 200 | 162 | ff (143 at ss, 154 at tt) | schematic |
-| Correct bit at +-0.25 mV | 1 | 1 | every corner, both signs | schematic |
-| Cycles to a decision at +-2 mV | at most 70 | 54 | tt | schematic |
-| Correct bit at +-2 mV | 1 | 1 | tt, both signs | schematic |
-| Supply current during a conversion, bridge drive included | at most 1.6 mA | 0.70 mA | tt | schematic |
-| Input-referred noise of Gm and int1, 1 Hz to 1 MHz (.noise estimate) | at most 25 uV | 17.0 uV | ff | schematic |
-| Offset sigma of Gm, int1 and DAC, 30 samples | at most 0.4 mV | 0.314 mV | tt | schematic |
-| Phase margin, bridge drive | at least 45 deg | 75.1 deg | ss | schematic |
-| Phase margin, int1 differential (phi1, phi2, reset) | at least 55 deg | 80.4 deg | ff | schematic |
-| Phase margin, int1 common mode | at least 45 deg | 52.8 deg | ff | schematic |
-| Phase margin, Gm common mode | at least 45 deg | 53.2 deg | ss | schematic |
+| Cycles to a decision at +-0.25 mV | at most 200 | 147 | ff (126 at ss, 136 at tt) | extracted core |
+| Correct bit at +-0.25 mV | 1 | 1 | every corner, both signs | extracted core |
+| Cycles to a decision at +-2 mV | at most 70 | 49 | tt | extracted core |
+| Correct bit at +-2 mV | 1 | 1 | tt, both signs | extracted core |
+| Supply current during a conversion, bridge drive included | at most 1.6 mA | 0.695 mA | tt | extracted core |
+| Input-referred noise of Gm and int1, 1 Hz to 1 MHz (.noise estimate) | at most 25 uV | 16.90 uV | ff | extracted core |
+| The same, on the schematics of the Gm cell and int1 (`make noise-schematic`) | at most 25 uV | 16.87 uV | ff | schematic |
+| Offset sigma of Gm, int1 and DAC, 30 samples | at most 0.4 mV | 0.319 mV | tt | extracted core |
+| The same over 300 samples (`make mismatch`, [doc/crossings.rst](doc/crossings.rst)) | at most 0.4 mV | 0.298 mV | tt | extracted core |
+| Phase margin, bridge drive, Gm cell as load | at least 45 deg | 59.8 deg | ss | extracted core |
+| Phase margin, int1 differential (phi1, phi2, reset) | at least 55 deg | 81.2 deg | ff | extracted core |
+| Phase margin, int1 differential, int1 configuration alone | at least 55 deg | 81.2 deg | ff | extracted core |
+| Phase margin, int1 common mode | at least 45 deg | 51.7 deg | ff | extracted core |
+| Phase margin, Gm common mode | at least 45 deg | 52.2 deg | ff | extracted core |
 | Phase margin, int2 differential (phi1, phi2, reset) | at least 55 deg | 91.1 deg | ff | schematic |
 | Phase margin, int2 common mode | at least 45 deg | 59.8 deg | tt | schematic |
-| Power-up settling after the supply ramp | at most 5 us | 0.97 us | ss | schematic |
+| Power-up settling after the supply ramp | at most 5 us | 0.91 us | ss | extracted core |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | logic bench |
 | Model agreement, bit error rate, bit flips, undecided cells | | not measured | | model not built yet |
 | Flow violations and slack | | not measured | | flow not built yet |
 
-The supply current is the readout's transistor current from vdd, without the host's 10 uA into
-ibias. The logic runs as RTL in these benches, so its own current is not in the figure. Rows that
-are not met or not built yet stand in [signoff/pending](signoff/pending). The same run also holds
-the project's own rows (bridge drop and common mode, DAC match, Gm, int2 signs and settling,
-comparator timing, clock non-overlap, and the offset bench against a planted 1.00 mV).
+The supply current is the readout's transistor current from vdd, without the host's ibias. The
+logic runs as RTL in these benches, so its own current is not in the figure. The noise figure
+leaves out the bridge, as the row asks. With the selected cell's chains and switches the total is
+18.8 uV at ff (noise bench, `vn_total_uv`). Rows that are not met or not built yet stand in
+[signoff/pending](signoff/pending), and so do the two rows of the project's own that the crossings
+miss ([doc/crossings.rst](doc/crossings.rst)).
+
+The same run holds the project's own rows. The main ones:
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| DAC full scale at tt (offset bench, real Gm, DAC and window) | 5.4 to 6.6 mV | 6.00 mV | tt | extracted core |
+| DAC full scale at every corner | 3.5 to 9.0 mV | 5.29 to 7.04 mV | ss, ff | extracted core |
+| DAC +1 and -1 match, mean and 3 sigma of 30 samples | -1 to 1 % | -0.09 to 0.06 % | tt | schematic |
+| DAC common-mode charge a window | at most 5 fC | 0.54 fC | ss | schematic |
+| Gm headroom through a +-0.25 mV conversion | at least 0 mV | 73.9 mV | ff | extracted core |
+| Gm transconductance, gm configuration alone | 0.375 to 0.625 mS | 0.464 mS | tt (0.480 at ss) | extracted core |
+| Comparator decision to the DAC window's opening | at least 0 ns | 1.34 ns | ss | schematic |
+| Cell 1 at -2 mV after cell 0 at +8 mV, bit and cycles | 1, at most 70 | 1, 48 | tt | extracted core |
+| Sum of q over 12 cycles after release, times the sign of vin | at least 1 | 4 | tt, +-2 mV | extracted core |
+| Offset bench against a planted 1.00 mV, and a planted 1 uA DAC excess | errors at most 0.05 mV | 0.0012, 0.0023 mV | tt | extracted core |
+| Bridge chain and switch noise (stretch, against the budget's 6 and 7.3 uV) | | 7.28 and 6.94 uV | ss | extracted core |
+
+The gm and int1 configurations each say SIGNOFF PASS: zero DRC errors in KLayout's deck and
+Magic's full rules, an LVS match, and their row on the extracted layout. Their layouts are in
+[doc/design.rst](doc/design.rst).
 
 ## Ports
 
@@ -109,17 +135,21 @@ The test command is `make test`.
 
 ## Simulation time
 
-The whole-circuit conversion has 793 MOS transistors (counted in the netlist of that run, kit
-cells included), runs the logic in Icarus through d_cosim, and stops at the flag. decide prints its CPU seconds per simulated clock cycle
-(`cpu_per_cycle_s`), settling cycles included.
+The whole-circuit conversion has 845 MOS transistors (counted in the netlist of the CI run, kit
+cells and the extracted Gm cell and int1 included), runs the logic in Icarus through d_cosim, and
+stops at the flag. decide prints its CPU seconds per simulated clock cycle (`cpu_per_cycle_s`),
+settling cycles included.
 
-| Run | tt | ss |
-|---|---|---|
-| CI, all 8 cores busy, +0.25 mV and -0.25 mV | 4.75 and 4.54 s | 5.14 and 5.02 s |
-| one run alone on this machine, +2 mV at tt (doc/failures/decide.rst) | 3.9 s | |
+| Run | tt | ss | ff |
+|---|---|---|---|
+| CI, all 8 cores busy, +0.25 mV and -0.25 mV | 3.73 and 3.79 s | 3.82 and 3.91 s | 3.99 and 3.97 s |
+| CI, +2 mV and -2 mV | 3.51 and 3.04 s | | |
 
-The whole of `.ci/run` took 1297 s of wall time on 8 cores, 991 s of it in the spec check and
-303 s in the planted faults.
+The whole of `.ci/run` took 1386 s of wall time on 8 cores, 1188 s of it in the keyread spec check,
+123 s in its planted faults, and about 70 s in the build and the gm and int1 configurations. The spec check is
+bound by CPU (about 9,000 CPU seconds on 8 cores), mostly the eight decide conversions of about
+600 s each. signoff starts runs in the order of their rows, so the whole-circuit rows of the
+project's own come first among them.
 
 ## Folders
 
