@@ -13,14 +13,7 @@ rrst rsts rst 50
 xdut vdd 0 clk rst ck win p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
 
 * loads: int2 switch gates, two comparator clock inputs, DAC steering gates
-cp1 p1 0 40f
-cp1b p1b 0 40f
-cp1e p1e 0 30f
-cp1eb p1eb 0 10f
-cp2 p2 0 40f
-cp2b p2b 0 10f
-cp2e p2e 0 30f
-cp2eb p2eb 0 10f
+.include phase_loads.inc
 cck ck 0 15f
 cwin win 0 20f
 

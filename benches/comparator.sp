@@ -35,15 +35,7 @@ egn vgn 0 vcmg 0 1
 cqu qup 0 5f
 cqd qdn 0 5f
 
-* int2's phase loads on clockgen
-cp1 p1 0 40f
-cp1b p1b 0 40f
-cp1e p1e 0 30f
-cp1eb p1eb 0 10f
-cp2 p2 0 40f
-cp2b p2b 0 10f
-cp2e p2e 0 30f
-cp2eb p2eb 0 10f
+.include phase_loads.inc
 
 .tran 10p 460n
 .save v(vdd) v(ck) v(win) v(qup) v(qdn) v(vqp) v(vqn) v(vcm) v(vcmg) v(y2p) v(y2n)

@@ -41,14 +41,7 @@ rwin win_src win 1k
 vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
 rclk clk_src clk 50
 xclocks vdd 0 clk rst ck win_clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
-cp1 p1 0 40f
-cp1b p1b 0 40f
-cp1e p1e 0 30f
-cp1eb p1eb 0 10f
-cp2 p2 0 40f
-cp2b p2b 0 10f
-cp2e p2e 0 30f
-cp2eb p2eb 0 10f
+.include phase_loads.inc
 cck ck 0 15f
 cwin win_clk 0 20f
 

@@ -132,7 +132,8 @@ with their wiring capacitance in place of the estimated loads.
 The Gm cell (212 x 150 um) has its 16 input units, each 5 fingers of 25/4, in two rows of eight
 as ABBAABBA over BAABBAAB, with a dummy at each row end, an n-tap guard ring at vdd and a tap strip
 between the rows. vp and vn run on mirrored tracks between the rows and dp and dn leave on
-metal-3 lines of equal length, so the extracted capacitances of the two sides agree within 1 %.
+metal-3 lines of equal length, so the extracted capacitances of the two sides agree within 1 %
+(``signoff extract signoff/gm.toml gm``, build/extracted/gm.spice).
 The NMOS sinks and the CMFB sinks are interleaved in one row with dummies inside a p-tap ring.
 
 int1 (105 x 53 um) has its pair as dummy, A, B, B, A, dummy in an n-well on tail inside its

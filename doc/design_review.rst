@@ -6,7 +6,8 @@ cards and by hand calculation, with nothing simulated. Each finding below keeps 
 failing case, how serious it is, the fix now in the design, and the test or run that covers it.
 A second reading of the plan and the specification added the cases S1 and S2. A review of the
 first whole circuit, with three blocks run at the crossings and a typical conversion's waveforms,
-added R16 to R24. Where a cover is not built yet, the table says so and names the part that
+added R16 to R24. The figures in the fixes of R16 to R24 come from the clean-clone CI run that
+the README cites, unless a row names another run. Where a cover is not built yet, the table says so and names the part that
 brings it.
 
 .. list-table::
@@ -139,7 +140,7 @@ brings it.
      - The DAC is a push-pull pair whose sink and source each carry a third of the DAC's 10 uA,
        sized with the real window (21.0 ns at tt after R19) for 6 mV at tt. Its current stays a
        fixed share of ibias, so VFS follows the Gm's gm/Id and rises with temperature (5.3 mV at
-       ss, -40 C to 7.0 mV at ff, 85 C). The offset bench measures VFS from the balances with the
+       ss, -40 C to 7.0 mV at ff, 85 C, offset bench). The offset bench measures VFS from the balances with the
        DAC steered to +1 and -1, times the window duty from a clockgen transient in the same run.
      - vfs_typical (6 mV within 10 % at tt) and vfs_corners (3.5 to 9.0 mV at every corner)
    * - R17
@@ -168,7 +169,8 @@ brings it.
        edge. Measured with the real clock generator, q was valid only 40 ps ahead of the window at
        ss.
      - minor
-     - The window now opens ten delay cells after the edge (was six), which leaves 1.3 ns at ss.
+     - The window now opens ten delay cells after the edge (was six), which leaves 1.3 ns at ss
+       (comparator bench).
        The comparator bench clocks the quantizer from clockgen and loads it with the DAC, and
        times both in one run.
      - comparator_window_margin at every corner
@@ -182,7 +184,7 @@ brings it.
      - bridge_loop loaded the regulator with 1 pF for the Gm input.
      - minor
      - bridge_loop instantiates the Gm cell with int1 and the idle DAC behind it. The margin fell
-       from 75 to about 60 degrees at ss.
+       from 75 to 59.8 degrees at ss (bridge_loop bench).
      - bridge_drive_phase_margin at every corner
    * - R22
      - Only cell 0 was ever converted on transistors, so a cell change and its settling never ran.
@@ -202,8 +204,8 @@ brings it.
      - The DAC sank from one side only, so the Gm output common mode fell from 0.55 to about
        0.465 V in every window with q nonzero, and the saturation row was taken at DC.
      - minor
-     - The push-pull DAC returns its common-mode current, which leaves a common-mode charge under
-       1 fC a window. gm_alone finds the lowest output level at which the Gm's NMOS cascodes
+     - The push-pull DAC returns its common-mode current, which leaves a common-mode charge of
+       0.54 fC a window at most (dac bench). gm_alone finds the lowest output level at which the Gm's NMOS cascodes
        still hold their sources, and the decide bench compares it with the lowest output common
        mode of the conversion.
      - gm_headroom at every corner and both signs, dac_cm_charge at every corner

@@ -45,10 +45,10 @@ conversion (the gm_headroom row).
 Transconductance below its range at the hot, fast crossing
 ----------------------------------------------------------
 
-With the host's bias following the high_po sheet, the Gm's tail current falls about 12 % with
-res high, and the near-weak-inversion pair loses gm with temperature. At ff, 85 C, 1.62 V with res
-high the gm_alone bench gave 0.356 mS, below the 0.375 mS floor of the project's own row, and
-0.610 mS at ss, -40 C with res low. The spread is 1.7 to 1, more than the row's 1.67 to 1, so no
-centring of the tail current meets both ends. The full scale follows the same gm/Id and stays in
-its range (5.3 to 7.0 mV), and the noise row holds, so the crossing stands in signoff/pending
+With the host's bias following the high_po sheet, the Gm's tail current falls about 12 % with res
+high, and the near-weak-inversion pair loses gm with temperature. At ff, 85 C, 1.62 V with res high
+the gm_alone bench gave 0.356 mS (make crossings), below the 0.375 mS floor of the project's own
+row, and 0.610 mS at ss, -40 C with res low. The spread is 1.7 to 1, more than the row's 1.67 to 1,
+so no centring of the tail current meets both ends. The full scale follows the same gm/Id and stays
+in its range (5.3 to 7.0 mV), and the noise row holds, so the crossing stands in signoff/pending
 with its figure. A tail current that tracks absolute temperature would close it.

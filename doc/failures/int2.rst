@@ -50,7 +50,8 @@ At ff, 85 C, 1.62 V with res and cap high, int2 settled to 0.46 % by the end of 
 0.1 % of the project's own row (0.0069 % at ss, -40 C, res low), from the crossings record. The
 OTA's gm falls with temperature at a fixed bias, and its time constant grew from about 2.3 ns at
 tt to 3.3 ns. A tail of 90 uA in place of 60 uA (loads scaled with it) brought the error to
-0.11 %, still over the row, and cut the common-mode margin from 60 to 49 degrees at tt, so it was
+0.11 %, still over the row, and cut the common-mode margin from 60 to 49 degrees at tt (int2_step
+and int2_loop on that variant, through crossings/crossings.toml at all six corners), so it was
 not kept. The shortfall is an incomplete transfer of Cs, which scales the sampled path's
 coefficient by 0.995 and moves no decision (the +-0.25 mV conversions at that crossing decide
 correctly, doc/crossings.rst). It stands in signoff/pending with its figure.
