@@ -26,7 +26,8 @@ under [doc/failures](doc/failures).
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on 2026-12-21, as it runs `signoff
+Every figure below comes from the last clean-clone run of `.ci/run` on 2026-12-21 (the run before
+it gave the same figures), as it runs `signoff
 run` on signoff/keyread.toml, gm.toml and int1.toml (build/signoff/NAME/spec/table.md of that run),
 except where a row names a make target that runs outside CI. The Gm cell and int1 are drawn, so
 every bench simulates their netlists extracted from the layout (wiring capacitance, no resistance),
@@ -142,14 +143,17 @@ settling cycles included.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| CI, all 8 cores busy, +0.25 mV and -0.25 mV | 3.73 and 3.79 s | 3.82 and 3.91 s | 3.99 and 3.97 s |
-| CI, +2 mV and -2 mV | 3.51 and 3.04 s | | |
+| last CI run, all 8 cores busy, +0.25 mV and -0.25 mV | 4.92 and 4.63 s | 5.03 and 4.95 s | 4.61 and 4.93 s |
+| last CI run, +2 mV and -2 mV | 4.48 and 4.50 s | | |
+| the CI run before it, +0.25 mV and -0.25 mV | 3.73 and 3.79 s | 3.82 and 3.91 s | 3.99 and 3.97 s |
 
-The whole of `.ci/run` took 1386 s of wall time on 8 cores, 1188 s of it in the keyread spec check,
-123 s in its planted faults, and about 70 s in the build and the gm and int1 configurations. The spec check is
-bound by CPU (about 9,000 CPU seconds on 8 cores), mostly the eight decide conversions of about
-600 s each. signoff starts runs in the order of their rows, so the whole-circuit rows of the
-project's own come first among them.
+The last clean-clone `.ci/run` took 1564 s of wall time on 8 cores, 1360 s of it in the keyread
+spec check and 125 s in its planted faults. The run before it, on the same circuits and benches
+(it differed only in how the clock benches include int2's phase loads), took 1386 s, with 1188 s
+in the spec check. Both gave the same figures, so the difference is the machine's speed, which
+the CPU seconds a cycle show too. The spec check is bound by CPU (about 9,000 CPU seconds in the
+faster run), mostly the eight decide conversions of 600 to 700 s each. signoff starts runs in the
+order of their rows, so the whole-circuit rows of the project's own come first among them.
 
 ## Folders
 
