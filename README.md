@@ -26,14 +26,14 @@ under [doc/failures](doc/failures).
 
 ## Results
 
-Every figure below comes from the last clean-clone run of `.ci/run` on 2026-12-21 (the run before
-it gave the same figures), as it runs `signoff
-run` on signoff/keyread.toml, gm.toml and int1.toml (build/signoff/NAME/spec/table.md of that run),
-except where a row names a make target that runs outside CI. The Gm cell and int1 are drawn, so
-every bench simulates their netlists extracted from the layout (wiring capacitance, no resistance),
-and every other block from its schematic with estimated wire loads and junction areas. That is
-the meaning of "extracted core" below. signoff labels such mixed runs "schematic" in its table.
-The worst case over tt, ss and ff is given, with its corner. The model is not built yet.
+Every figure below comes from the last clean-clone run of `.ci/run` on 2026-12-21 (the run before it
+gave the same figures), as it runs `signoff run` on signoff/keyread.toml, gm.toml and int1.toml
+(build/signoff/NAME/spec/table.md of that run), except where a row names a make target that runs
+outside CI. The Gm cell and int1 are drawn, so every bench simulates their netlists extracted from
+the layout (wiring capacitance, no resistance), and every other block from its schematic with
+estimated wire loads and junction areas. That is the meaning of "extracted core" below. signoff
+labels such mixed runs "schematic" in its table. The worst case over tt, ss and ff is given, with
+its corner. The model is not built yet.
 
 | Row of the specification | Limit | Figure | Where | Source |
 |---|---|---|---|---|
