@@ -4,20 +4,25 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout bench-logic decide-typical budget test check crossings mismatch noise-schematic clean
+.PHONY: all rtl layout bench-logic flow model-harness model-stats model-agree decide-typical budget test check crossings mismatch noise-schematic clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := gm int1
+MODEL_BINARY := build/model/keystats/Vkeystats_tb
 
 all: rtl layout decide-typical
 
-rtl: build/cosim/keyread_ctrl.vvp
+rtl: build/cosim/keyread_ctrl.vvp $(MODEL_BINARY)
 
 build/cosim/keyread_ctrl.vvp: rtl/keyread_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
 build/logic/keyread_ctrl_tb.vvp: rtl/keyread_ctrl.sv benches/logic/keyread_ctrl_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+build/logic/keyread_model_tb.vvp: rtl/keyread_ctrl.sv model/keyread_analog.sv benches/logic/keyread_model_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -29,8 +34,43 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -n 20 $(@D)/$*.log; exit 1; }
 
-bench-logic: build/logic/keyread_ctrl_tb.vvp
-	vvp -n $<
+bench-logic: build/logic/keyread_ctrl_tb.vvp build/logic/keyread_model_tb.vvp
+	vvp -n build/logic/keyread_ctrl_tb.vvp
+	vvp -n build/logic/keyread_model_tb.vvp
+
+# Loop model with the logic, read over a population of dies. Verilator runs the statistics, and
+# Icarus must give the same output file (model-agree compares the two on a small case).
+MODEL_SOURCES := rtl/keyread_ctrl.sv model/keyread_analog.sv model/keystats_tb.sv
+MODEL_PARAMS ?= tests/cases/model/typical.params
+MODEL_CELLS ?= tests/cases/model/dies20.cells
+MODEL_READS ?= 200
+MODEL_SEED ?= 1
+MODEL_NOISE ?= 1
+MODEL_OUT ?= build/model/keystats.txt
+MODEL_ARGS = +params=$(MODEL_PARAMS) +cells=$(MODEL_CELLS) +reads=$(MODEL_READS) +seed=$(MODEL_SEED) +noise=$(MODEL_NOISE)
+
+
+model-harness: $(MODEL_BINARY) build/model/keystats.vvp
+
+$(MODEL_BINARY): $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing --build-jobs 1 --Mdir $(@D) --top-module keystats_tb $^ > build/model/verilator.log 2>&1 || { tail -n 20 build/model/verilator.log; exit 1; }
+
+build/model/keystats.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+model-stats: $(MODEL_BINARY)
+	$(MODEL_BINARY) $(MODEL_ARGS) +out=$(MODEL_OUT)
+
+model-agree: $(MODEL_BINARY) build/model/keystats.vvp
+	$(MODEL_BINARY) +params=$(MODEL_PARAMS) +cells=tests/cases/model/dies2.cells +reads=3 +seed=$(MODEL_SEED) +noise=1 +out=build/model/agree-verilator.txt > /dev/null
+	vvp -n build/model/keystats.vvp +params=$(MODEL_PARAMS) +cells=tests/cases/model/dies2.cells +reads=3 +seed=$(MODEL_SEED) +noise=1 +out=build/model/agree-icarus.txt > /dev/null
+	cmp build/model/agree-verilator.txt build/model/agree-icarus.txt && echo "model-agree: Verilator and Icarus wrote the same reads"
+
+# The logic through the kit's stock flow in build/flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run_flow.py
 
 decide-typical: rtl
 	$(SIGNOFF) sim signoff/keyread.toml decide --corner tt --at vin=0.002,-0.002
@@ -56,7 +96,7 @@ noise-schematic:
 budget:
 	$(PYTHON) -m model.budget $(wildcard build/signoff/keyread/spec/values.csv)
 
-test:
+test: $(MODEL_BINARY)
 	$(PYTHON) -m pytest -q tests
 
 check: rtl layout

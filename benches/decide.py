@@ -91,6 +91,36 @@ def run_deck(body, name, folder, header, netlist):
     return log
 
 
+NAMES = ["t_rel", "t_end", "flag_v", "key_v", "t_rel2", "flag2_v", "key2_v", "q_sum", "cm_release_v", "gm_cm_release_v",
+         "int1_cm_release_v", "vin_applied_mv", "idd_ma", "gm_cm_min_v"]
+
+
+def conversion(vin, folder, header, netlist, cells=1, cycles=0, tag=""):
+    """Drop figures, chain deviation, the conversion's figures and its CPU seconds a cycle."""
+    drop_body = (ROOT / "benches" / "decide_drop.sp").read_text()
+    found = figures(run_deck(drop_body, f"drop{tag}", folder, header, netlist), ["drop_v", "cm_v", "vin_zero", "vin_unit"])
+    dev = deviation(vin, found["vin_zero"], found["vin_unit"])
+
+    link = folder / "keyread_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "cosim" / "keyread_ctrl.vvp")
+    body = (ROOT / "benches" / "decide.sp").read_text()
+    body = re.sub(r"(?m)^\.param vin=.*$", f".param vin={vin!r}", body)
+    body = re.sub(r"(?m)^\.param dev=.*$", f".param dev={dev!r}", body)
+    if cells == 2:
+        body = re.sub(r"(?m)^\.param dev=.*$", f".param dev={4 * dev!r}", body)
+        body = re.sub(r"(?m)^\.param dev2=.*$", f".param dev2={-dev!r}", body)
+        body = re.sub(r"(?m)^\.param cells=.*$", ".param cells=2", body)
+        body = body.replace("stop when v(ctl_sel1) > 1.5", "stop when v(ctl_sel2) > 1.5")
+    if cycles:
+        body = re.sub(r"(?m)^\.param t_stop=.*$", f".param t_stop={{t_release + {cycles + 0.5} * 50n}}", body)
+        body = body.replace("stop when v(ctl_sel1) > 1.5", "")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = figures(run_deck(body, f"decide{tag}", folder, header, netlist), NAMES)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return found, dev, result, seconds / (result["t_end"] / PERIOD)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", type=int, choices=[1, 2], default=1)
@@ -100,38 +130,13 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vin, vdd = float(os.environ["SIGNOFF_VIN"]), float(os.environ["SIGNOFF_VDD"])
 
-    # Drop and chain deviation
-    drop_body = (ROOT / "benches" / "decide_drop.sp").read_text()
-    found = figures(run_deck(drop_body, "drop", folder, header, netlist), ["drop_v", "cm_v", "vin_zero", "vin_unit"])
-    dev = deviation(vin, found["vin_zero"], found["vin_unit"])
-
-    # Conversion
-    link = folder / "keyread_ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build" / "cosim" / "keyread_ctrl.vvp")
-    body = (ROOT / "benches" / "decide.sp").read_text()
-    body = re.sub(r"(?m)^\.param vin=.*$", f".param vin={vin!r}", body)
-    body = re.sub(r"(?m)^\.param dev=.*$", f".param dev={dev!r}", body)
-    if options.cells == 2:
-        body = re.sub(r"(?m)^\.param dev=.*$", f".param dev={4 * dev!r}", body)
-        body = re.sub(r"(?m)^\.param dev2=.*$", f".param dev2={-dev!r}", body)
-        body = re.sub(r"(?m)^\.param cells=.*$", ".param cells=2", body)
-        body = body.replace("stop when v(ctl_sel1) > 1.5", "stop when v(ctl_sel2) > 1.5")
-    if options.cycles:
-        body = re.sub(r"(?m)^\.param t_stop=.*$", f".param t_stop={{t_release + {options.cycles + 0.5} * 50n}}", body)
-        body = body.replace("stop when v(ctl_sel1) > 1.5", "")
-    names = ["t_rel", "t_end", "flag_v", "key_v", "t_rel2", "flag2_v", "key2_v", "q_sum", "cm_release_v", "gm_cm_release_v",
-             "int1_cm_release_v", "vin_applied_mv", "idd_ma", "gm_cm_min_v"]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = figures(run_deck(body, "decide", folder, header, netlist), names)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-
+    found, dev, result, cpu_per_cycle = conversion(vin, folder, header, netlist, options.cells, options.cycles)
     print(f"drop_v = {found['drop_v']:.6g}")
     print(f"bridge_cm_v = {found['cm_v']:.6g}")
     print(f"deviation_pct = {dev * 100:.6g}")
-    for name in names[8:]:
+    for name in NAMES[8:]:
         print(f"{name} = {result[name]:.6g}")
-    print(f"cpu_per_cycle_s = {seconds / (result['t_end'] / PERIOD):.3g}")
+    print(f"cpu_per_cycle_s = {cpu_per_cycle:.3g}")
     if options.cycles:
         print(f"signed_q_sum = {math.copysign(1, vin) * result['q_sum']:.6g}")
         return

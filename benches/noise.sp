@@ -28,6 +28,8 @@ cffn y1n 0 0.42p
 .control
 noise v(y1p,y1n) vac dec 20 1 1meg 1
 setplot noise1
+set filetype=ascii
+write noise_density.raw inoise_spectrum
 let psd = inoise_spectrum^2
 let area = integ(psd)
 let vn_all = 1e6*sqrt(area[length(area)-1])
@@ -41,7 +43,6 @@ echo "density_10hz_nv = $&at10"
 
 * each device's share, which benches/noise_split.py sorts into blocks
 setplot noise2
-set filetype=ascii
 write noise_shares.raw
 .endc
 .end

@@ -1,0 +1,68 @@
+"""Real-number model against the transistors at the corner that signoff sets.
+
+The model takes its loop parameters from the offset and loop benches run here, converts +0.5 mV
+and -0.5 mV without noise, and the whole circuit converts the same inputs. agree_pct is the larger
+of the two relative differences in decision cycles.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from decide import ROOT, BenchError, conversion, decision
+from loop_parameters import measure, printed
+
+sys.path.insert(0, str(ROOT))
+from model.harness import CELLS, HarnessError, run  # noqa: E402
+
+INPUTS = (0.5e-3, -0.5e-3)
+
+
+def agreement(model_cycles, circuit_cycles):
+    """Largest relative difference in %, over pairs of (model, circuit) cycle counts."""
+    if not model_cycles or len(model_cycles) != len(circuit_cycles):
+        raise BenchError("the model and the circuit converted different inputs")
+    if any(cycles <= 0 for cycles in circuit_cycles):
+        raise BenchError("a transistor conversion has no cycles")
+    return max(abs(model - circuit) / circuit * 100 for model, circuit in zip(model_cycles, circuit_cycles))
+
+
+def model_conversions(folder, parameters):
+    """Cycles and bit of the noiseless model for each input, as cell 0 of a column."""
+    dies = [(0.0, [vin] + [1e-3] * (CELLS - 1)) for vin in INPUTS]
+    reads = run(folder, "model", parameters, dies, reads=1, seed=1, noise=False)
+    return [(read.cycles[0], read.bit(0)) for read in reads]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    parameters, _ = measure(folder, header, netlist)
+    for name, value in printed(parameters).items():
+        print(f"{name} = {value:.6g}")
+
+    model = model_conversions(folder, parameters)
+    circuit = []
+    for vin in INPUTS:
+        tag = "_pos" if vin > 0 else "_neg"
+        _, _, result, _ = conversion(vin, folder, header, netlist, tag=tag)
+        circuit.append(decision(vin, result["t_rel"], result["t_end"], result["flag_v"], result["key_v"], vdd))
+
+    for vin, (model_cycles, model_bit), (circuit_cycles, circuit_correct) in zip(INPUTS, model, circuit):
+        side = "pos" if vin > 0 else "neg"
+        expected = 1 if vin > 0 else 0
+        print(f"model_cycles_{side} = {model_cycles}")
+        print(f"model_correct_{side} = {int(model_bit == expected)}")
+        print(f"circuit_cycles_{side} = {circuit_cycles}")
+        print(f"circuit_correct_{side} = {circuit_correct}")
+    print(f"agree_pct = {agreement([cycles for cycles, _ in model], [cycles for cycles, _ in circuit]):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, HarnessError, KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
