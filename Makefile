@@ -96,6 +96,15 @@ noise-schematic:
 budget:
 	$(PYTHON) -m model.budget $(wildcard build/signoff/keyread/spec/values.csv)
 
+# Outside CI: the noise of each block at tt, and the offset of each block's mismatch alone over 30
+# samples at tt, against the budget's allocations
+.PHONY: budget-shares
+budget-shares: layout
+	@mkdir -p build/shares
+	$(SIGNOFF) sim shares/shares.toml noise --corner tt --out build/shares/noise > build/shares/noise.txt 2>&1; grep "^noise" build/shares/noise.txt
+	$(SIGNOFF) sim shares/shares.toml offset_shares --corner tt --samples 30 -j 3 --out build/shares/offset > build/shares/offset.txt 2>&1; grep "^offset_shares" build/shares/offset.txt
+	$(PYTHON) -m model.budget --shares build/shares $(wildcard build/signoff/keyread/spec/values.csv)
+
 test: $(MODEL_BINARY)
 	$(PYTHON) -m pytest -q tests
 

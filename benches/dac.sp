@@ -37,7 +37,9 @@ xdac vdd_dac 0 ib_dac vgp vgn qup qdn win dac
 
 .control
 save vcmg ib_dac vgp vgn win qup qdn xdac.dump xdac.sn xdac.sp xdac.xs xdac.xt vmp#branch vmn#branch vdd_dac#branch
-tran 20p 500n
+* A 0.1 ns step limit moved the charges by 2.5 % at most (cm_charge_fc 0.102 against 0.104 fC at
+* tt, 0.539 at ss both ways) from what the 20 ps print step alone gave, in 13 s instead of 33 s.
+tran 20p 500n 0 0.1n
 
 * currents into vgp and vgn from the DAC side
 let ip = -i(vmp)

@@ -1,8 +1,10 @@
-* One die's readout as in the offset bench, for runs that hold many mismatch samples at once
-* Each instance draws its own mismatch. The servo stays on, so an op lands on the die's balance.
+* One die's readout as in the offset bench, for a run of one mismatch sample
+* The servo stays on, so an op lands on the die's balance.
 .subckt offset_die vdd qup qdn win
 
-* host bias, bias block, references, bridge drive and column with cell 0 selected
+* host bias, bias block, references, bridge drive and the selected cell
+* The other 15 cells of the column carry no current and add only parse time under mismatch
+* (3.6 s a die against 7.0 s with the whole column).
 vhost_bg host_bg 0 1.2
 xrhost host_bg host_r 0 sky130_fd_pr__res_high_po w=1.41 l=520
 vhost_sense host_r 0 0
@@ -13,7 +15,7 @@ xref vdd 0 ib_ref vcm vcmg vqp vqn qref
 xdrive vdd 0 ib_drv top bot bridge_drive
 vsel sel_drv 0 {vdd}
 rsel sel_drv sel0 200
-xcol top bot vp vn sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 column
+xcell top bot vp vn sel0 0 bridge_cell
 
 * servo from y1 to the Gm input, int1 released
 eservo vp_in vp y1n y1p 1
@@ -33,4 +35,3 @@ xdac vdd 0 ib_dac vgp vgn qup qdn win dac
 .include ../circuits/qref.spice
 .include ../circuits/bridge_drive.spice
 .include ../circuits/bridge_cell.spice
-.include ../circuits/column.spice

@@ -7,8 +7,7 @@ failing case, how serious it is, the fix now in the design, and the test or run 
 A second reading of the plan and the specification added the cases S1 and S2. A review of the
 first whole circuit, with three blocks run at the crossings and a typical conversion's waveforms,
 added R16 to R24. The figures in the fixes of R16 to R24 come from the clean-clone CI run that
-the README cites, unless a row names another run. Where a cover is not built yet, the table says so and names the part that
-brings it.
+the README cites, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -71,14 +70,16 @@ brings it.
      - serious
      - The window ends on the falling edge, and phi1 ends just after it. The model will take VFS
        from a clockgen and DAC bench at each corner.
-     - clockgen bench (``win_ns`` at every corner); the model's VFS is not yet built (model part)
+     - clockgen bench (``win_ns`` at every corner); the model bench takes the window and the DAC
+       current at each corner and prints its VFS (``model.vfs_mv``)
    * - R8
      - A bit-error judge that ignores the model's systematic offset counts cells near zero as
        errors on every read, about 0.63 % of reads.
      - serious
      - Each read is judged against the sign of its cell plus the whole offset that the model
        applies to it.
-     - not yet: keystats part, with a test case of a planted systematic offset
+     - keystats bench (the judge in benches/keystats.py); test case
+       ``test_planted_systematic_offset_is_not_an_error`` in tests/test_keystats.py
    * - R9
      - The bit's sign depended on which drain fed which virtual ground.
      - minor
@@ -94,7 +95,7 @@ brings it.
      - minor
      - The row's figure is the readout's transistor current, and the datasheet adds the flow's
        figure for the logic beside it.
-     - decide bench ``idd_ma``; the flow's figure is not yet built (flow part)
+     - decide bench ``idd_ma``; the flow bench's ``power_uw``, which the datasheet gives beside it
    * - R12
      - No cell was selected outside a readout, so the column floated.
      - minor

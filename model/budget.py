@@ -4,6 +4,8 @@ import argparse
 import csv
 import itertools
 import math
+import re
+import statistics
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -175,10 +177,148 @@ def budget(figures):
     ]
 
 
+def read_printed(path, names):
+    """The last value that a log prints as 'name = number' for each of names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path}: no such log")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise BudgetError(f"{path}: no value printed for {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise BudgetError(f"{path}: {name} = {found[name]!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise BudgetError(f"{path}: {name} is not finite")
+    return values
+
+
+NOISE_SHARES = {"gm": "vn_gm_uv", "int1": "vn_int1_uv", "dac": "vn_dac_uv", "other": "vn_other_uv",
+                "chains": "vn_chains_uv", "switches": "vn_switches_uv"}
+OFFSET_SHARES = {"gm": "offset_gm_mv", "int1": "offset_int1_mv", "dac": "offset_dac_mv", "front": "offset_front_mv",
+                 "all": "offset_all_mv"}
+
+
+def read_noise_shares(folder):
+    """The worst (largest) noise of each block over the corners of a noise run in folder, in uV rms."""
+    logs = sorted((Path(folder) / "spec" / "noise").glob("*/post.log"))
+    if not logs:
+        raise BudgetError(f"{folder}: no noise run (spec/noise/CORNER/post.log)")
+    worst = {}
+    for log in logs:
+        values = read_printed(log, NOISE_SHARES.values())
+        for block, name in NOISE_SHARES.items():
+            # A block that no device matched would read as zero noise, so it is refused.
+            if values[name] <= 0:
+                raise BudgetError(f"{log}: {name} is not positive")
+            worst[block] = max(values[name], worst.get(block, values[name]))
+    return worst
+
+
+@dataclass
+class OffsetShares:
+    """Offset sigma (mV) of each block's mismatch alone and of all at once, over the samples of one corner."""
+
+    sigma: dict
+    samples: int
+    worst_residual: float
+
+    def root_sum_square(self):
+        return root_sum_square(self.sigma[block] for block in OFFSET_SHARES if block != "all")
+
+    def expected_spread(self):
+        """Relative standard error of a sigma estimated from this many samples."""
+        return 1 / math.sqrt(2 * (self.samples - 1))
+
+
+def read_offset_shares(folder):
+    """Offset shares from the mismatch samples of an offset_shares run in folder.
+
+    Each single-block offset carries the nominal offset once, so the all-at-once offset less the
+    sum of the four is a constant while the blocks add linearly. The residual of a sample is its
+    departure from the mean of that difference.
+    """
+    logs = sorted((Path(folder) / "spec" / "offset_shares").glob("*_sample_*/run.log"))
+    if len(logs) < 2:
+        raise BudgetError(f"{folder}: {len(logs)} mismatch samples of offset_shares, at least 2 are needed")
+    corners = {log.parent.name.split("_sample_")[0] for log in logs}
+    if len(corners) != 1:
+        raise BudgetError(f"{folder}: offset_shares samples at {len(corners)} corners, expected one")
+
+    samples = [read_printed(log, OFFSET_SHARES.values()) for log in logs]
+    sigma = {}
+    for block, name in OFFSET_SHARES.items():
+        sigma[block] = statistics.stdev(sample[name] for sample in samples)
+        if sigma[block] <= 0:
+            raise BudgetError(f"{folder}: {name} is the same in every sample, so the samples carry no mismatch")
+    blocks = [name for block, name in OFFSET_SHARES.items() if block != "all"]
+    differences = [sample["offset_all_mv"] - sum(sample[name] for name in blocks) for sample in samples]
+    mean = statistics.fmean(differences)
+    return OffsetShares(sigma, len(samples), max(abs(value - mean) for value in differences))
+
+
+def shares_budget(noise, offsets):
+    """Rows of (item, allocation, measured, margin) for each block, and (item, limit, root-sum-square, margin) for the totals.
+
+    An item without an allocation has None in its place and no margin.
+    """
+    rows = []
+    # The noise bench holds the DAC idle, so its figure leaves out the noise of the DAC current in the window.
+    for block, label in (("gm", "Gm"), ("int1", "int1"), ("dac", "DAC idle"), ("other", "rest of the row")):
+        allocation = NOISE_UV.get(block)
+        margin = None if allocation is None else allocation - noise[block]
+        rows.append((f"noise, {label} (uV rms)", allocation, noise[block], margin))
+    for block in ("chains", "switches"):
+        allocation = BRIDGE_NOISE_UV[block]
+        rows.append((f"noise, bridge {block} (uV rms)", allocation, noise[block], allocation - noise[block]))
+    for block, label in (("gm", "Gm"), ("int1", "int1"), ("dac", "DAC"), ("front", "front")):
+        allocation = OFFSET_MV.get(block)
+        margin = None if allocation is None else allocation - offsets.sigma[block]
+        rows.append((f"offset sigma, {label} (mV)", allocation, offsets.sigma[block], margin))
+
+    row_noise = root_sum_square(noise[block] for block in ("gm", "int1", "dac", "other"))
+    totals = [
+        ("noise of the row, Gm, int1, DAC and the rest (uV rms)", NOISE_LIMIT_UV, row_noise, NOISE_LIMIT_UV - row_noise),
+        ("offset sigma, Gm, int1, DAC and front (mV)", OFFSET_LIMIT_MV, offsets.root_sum_square(),
+         OFFSET_LIMIT_MV - offsets.root_sum_square()),
+    ]
+    return rows, totals
+
+
+def print_shares(noise, offsets):
+    rows, totals = shares_budget(noise, offsets)
+    for item, allocation, measured, margin in rows:
+        if allocation is None:
+            print(f"{item}: no allocation, measured {measured:.4g}")
+        else:
+            print(f"{item}: allocation {allocation:g}, measured {measured:.4g}, margin {margin:.4g}")
+    for item, limit, total, margin in totals:
+        print(f"{item}: limit {limit:g}, root-sum-square {total:.4g}, margin {margin:.4g}")
+
+    ratio = offsets.root_sum_square() / offsets.sigma["all"]
+    spread = offsets.expected_spread()
+    verdict = "within" if abs(ratio - 1) <= 2 * spread else "outside"
+    print(f"offset sigma, all blocks at once (mV): {offsets.sigma['all']:.4g} over {offsets.samples} samples, "
+          f"root-sum-square of the blocks / all at once = {ratio:.3f}, {verdict} twice the {spread:.1%} standard error of a sigma")
+    print(f"offset, worst residual of the single-block sum {offsets.worst_residual * 1000:.3g} uV")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("figures", nargs="?", help="spec/values.csv of a signoff run")
+    parser.add_argument("--shares", help="folder of the noise and offset_shares runs (make budget-shares)")
     arguments = parser.parse_args(argv)
+    figures = read_figures(arguments.figures) if arguments.figures else {}
+    if arguments.shares:
+        shares = Path(arguments.shares)
+        noise, offsets = read_noise_shares(shares / "noise"), read_offset_shares(shares / "offset")
 
     loop = choose_loop()
     print(f"loop: step = {loop.step:g} V, Cs/Ci = {loop.ratio_sample:g}, Cff/Ci = {loop.ratio_ff:g}, Vq = {loop.threshold_v * 1000:g} mV")
@@ -187,11 +327,13 @@ def main(argv=None):
         print(f"cycles at {vin * 1000:g} mV, VFS 6 mV: loop {cycles}, ideal {ideal_cycles(vin, 6e-3)}")
     print(f"smallest deciding input at VFS 6 mV: {smallest_deciding_input(6e-3) * 1e6:.1f} uV")
 
-    figures = read_figures(arguments.figures) if arguments.figures else {}
     for item, allocation, measured, limit in budget(figures):
         shown = "not measured" if measured is None else f"{measured:.4g}"
         bound = "none in the specification" if limit is None else f"{limit:g}"
         print(f"{item}: allocation {allocation:.3g}, measured {shown}, limit {bound}")
+
+    if arguments.shares:
+        print_shares(noise, offsets)
     return 0
 
 
