@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout bench-logic flow model-harness model-stats model-agree decide-typical budget test check crossings mismatch noise-schematic clean
+.PHONY: all rtl layout bench-logic flow model-harness model-stats model-agree decide-typical budget budget-shares plots test check crossings mismatch noise-schematic clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := gm int1
@@ -98,12 +98,15 @@ budget:
 
 # Outside CI: the noise of each block at tt, and the offset of each block's mismatch alone over 30
 # samples at tt, against the budget's allocations
-.PHONY: budget-shares
 budget-shares: layout
 	@mkdir -p build/shares
 	$(SIGNOFF) sim shares/shares.toml noise --corner tt --out build/shares/noise > build/shares/noise.txt 2>&1; grep "^noise" build/shares/noise.txt
 	$(SIGNOFF) sim shares/shares.toml offset_shares --corner tt --samples 30 -j 3 --out build/shares/offset > build/shares/offset.txt 2>&1; grep "^offset_shares" build/shares/offset.txt
 	$(PYTHON) -m model.budget --shares build/shares $(wildcard build/signoff/keyread/spec/values.csv)
+
+# Datasheet curves from the last signoff run of keyread and the 300-sample mismatch run
+plots: $(MODEL_BINARY)
+	$(PYTHON) doc/plots/plots.py
 
 test: $(MODEL_BINARY)
 	$(PYTHON) -m pytest -q tests

@@ -95,15 +95,22 @@ NAMES = ["t_rel", "t_end", "flag_v", "key_v", "t_rel2", "flag2_v", "key2_v", "q_
          "int1_cm_release_v", "vin_applied_mv", "idd_ma", "gm_cm_min_v"]
 
 
+def link_logic(folder):
+    """The compiled logic beside the decks, where d_cosim looks for it."""
+    link = folder / "keyread_ctrl.vvp"
+    target = ROOT / "build" / "cosim" / "keyread_ctrl.vvp"
+    if not (link.is_symlink() and link.resolve() == target.resolve()):
+        link.unlink(missing_ok=True)
+        link.symlink_to(target)
+
+
 def conversion(vin, folder, header, netlist, cells=1, cycles=0, tag=""):
     """Drop figures, chain deviation, the conversion's figures and its CPU seconds a cycle."""
     drop_body = (ROOT / "benches" / "decide_drop.sp").read_text()
     found = figures(run_deck(drop_body, f"drop{tag}", folder, header, netlist), ["drop_v", "cm_v", "vin_zero", "vin_unit"])
     dev = deviation(vin, found["vin_zero"], found["vin_unit"])
 
-    link = folder / "keyread_ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build" / "cosim" / "keyread_ctrl.vvp")
+    link_logic(folder)
     body = (ROOT / "benches" / "decide.sp").read_text()
     body = re.sub(r"(?m)^\.param vin=.*$", f".param vin={vin!r}", body)
     body = re.sub(r"(?m)^\.param dev=.*$", f".param dev={dev!r}", body)

@@ -9,7 +9,9 @@ import os
 import sys
 from pathlib import Path
 
-from decide import ROOT, BenchError, conversion, decision
+from concurrent.futures import ThreadPoolExecutor
+
+from decide import ROOT, BenchError, conversion, decision, link_logic
 from loop_parameters import measure, printed
 
 sys.path.insert(0, str(ROOT))
@@ -44,11 +46,14 @@ def main():
         print(f"{name} = {value:.6g}")
 
     model = model_conversions(folder, parameters)
-    circuit = []
-    for vin in INPUTS:
-        tag = "_pos" if vin > 0 else "_neg"
-        _, _, result, _ = conversion(vin, folder, header, netlist, tag=tag)
-        circuit.append(decision(vin, result["t_rel"], result["t_end"], result["flag_v"], result["key_v"], vdd))
+    # The two conversions run side by side, as this bench is the longest of a signoff run and
+    # would otherwise end it alone.
+    link_logic(folder)
+    with ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
+        jobs = [pool.submit(conversion, vin, folder, header, netlist, tag="_pos" if vin > 0 else "_neg") for vin in INPUTS]
+        results = [job.result()[2] for job in jobs]
+    circuit = [decision(vin, result["t_rel"], result["t_end"], result["flag_v"], result["key_v"], vdd)
+               for vin, result in zip(INPUTS, results)]
 
     for vin, (model_cycles, model_bit), (circuit_cycles, circuit_correct) in zip(INPUTS, model, circuit):
         side = "pos" if vin > 0 else "neg"

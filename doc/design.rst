@@ -118,6 +118,14 @@ Where the design departs from its plan
   works the same on the extracted netlists.
 * The DAC is a push-pull pair rather than two sinks. With sinks alone half the DAC current left
   the Gm outputs as common mode, which pulled them 85 mV down in every window (R24).
+* The model bench compares noiseless conversions, since the transistors are silent in a
+  transient, and the noise density and the readout offsets enter only the keystats bench. int2's
+  coefficients are the ratios of its MIM units in the netlist, and the quantizer thresholds are
+  qref's levels at the operating point, both read at each corner rather than from a transient.
+* The key statistics give each die (16 cells) one readout offset, a mismatch sample simulated at
+  the bench's supply and temperature, rather than a normal draw for each cell. A column shares
+  one readout, and a die simulated at 1.8 V and 27 C and at another condition keeps its sample,
+  so the flips are the circuit's own drift (doc/model.rst).
 * The noise row's figure leaves out the bridge. The bench feeds the Gm from the real cell, and
   benches/noise_split.py sorts the integrated noise by device into the row's part and the
   chains, switches and drive, which the error budget carries as terms of their own.

@@ -20,7 +20,9 @@ data, masking or repeated reads are needed.
   clk 20 MHz -> clockgen -> phi1, phi2 and early phases, comparator clock, DAC window
 ```
 
-The design is described in [doc/design.rst](doc/design.rst), and the review of its plan in
+Its figures are collected in the datasheet, [doc/datasheet.rst](doc/datasheet.rst). The design is
+described in [doc/design.rst](doc/design.rst), the real-number model, the key statistics and the
+error budget in [doc/model.rst](doc/model.rst), and the review of the plan in
 [doc/design_review.rst](doc/design_review.rst). Every design failure met on the way is a short note
 under [doc/failures](doc/failures).
 
@@ -111,9 +113,10 @@ edge acts, so a start that stays high past done does not begin a second readout.
 ## Tools
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with
-XSPICE and d_cosim for Icarus, Icarus Verilog 13, Magic and Netgen (layout, extraction and LVS),
-KLayout (DRC, and the layout pictures), Python 3 with NumPy and pytest, GNU make, and the sky130A
-PDK under `$PDK_ROOT`. `signoff run` prints one verdict as its last line, and only
+XSPICE and d_cosim for Icarus, Icarus Verilog 13, Verilator 5 (the loop model's population runs),
+Magic and Netgen (layout, extraction and LVS), KLayout (DRC, and the layout pictures), OpenROAD
+and Yosys with the stock flow in `$FLOW_HOME` (the logic as gates), Python 3 with NumPy and
+pytest, GNU make, and the sky130A PDK under `$PDK_ROOT`. `make plots` also needs Matplotlib. `signoff run` prints one verdict as its last line, and only
 SIGNOFF PASS is signed off. While rows stand in [signoff/pending](signoff/pending), the verdict is
 SIGNOFF OPEN.
 
@@ -125,8 +128,13 @@ SIGNOFF OPEN.
 | `make layout` | draws the Gm cell and int1 with Magic (build/layout/gm.gds, int1.gds) |
 | `make check` | runs what CI runs: `signoff run` on every configuration in signoff/ (keyread, gm, int1), then the tests |
 | `make test` | the project's own tests (pytest on the budget, the bench measurements and their cases) |
-| `make bench-logic` | the self-checking logic testbench in Icarus |
+| `make bench-logic` | the self-checking logic testbenches in Icarus, the second one around the loop model |
+| `make flow` | keyread_ctrl through the stock OpenROAD flow in build/flow, timed at the slow and fast corners |
+| `make model-harness` | builds the loop model's population testbench with Verilator (and with Icarus, for comparison) |
+| `make model-stats`, `make model-agree` | a population run of the model on typical parameters; the same small run in Verilator and Icarus, compared |
 | `make budget` | the error budget and the loop coefficients |
+| `make budget-shares` | outside CI: each block's noise and offset share at tt, against the budget ([doc/model.rst](doc/model.rst)) |
+| `make plots` | the datasheet's curves from the last signoff run and `make mismatch` (doc/plots/plots.py) |
 | `make crossings` | outside CI: every block bench and the +-0.25 mV decision at the three crossings ([doc/crossings.rst](doc/crossings.rst)) |
 | `make mismatch` | outside CI: the offset bench over 300 mismatch samples at tt ([doc/crossings.rst](doc/crossings.rst)) |
 | `make noise-schematic` | outside CI: the noise row on the schematics of the Gm cell and int1 |
