@@ -35,7 +35,8 @@ outside CI. The Gm cell and int1 are drawn, so every bench simulates their netli
 the layout (wiring capacitance, no resistance), and every other block from its schematic with
 estimated wire loads and junction areas. That is the meaning of "extracted core" below. signoff
 labels such mixed runs "schematic" in its table. The worst case over tt, ss and ff is given, with
-its corner. The model is not built yet.
+its corner. Model figures come from the real-number model with parameters that its bench measured
+on the extracted core at the same corner.
 
 | Row of the specification | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -57,15 +58,20 @@ its corner. The model is not built yet.
 | Phase margin, int2 common mode | at least 45 deg | 59.8 deg | tt | schematic |
 | Power-up settling after the supply ramp | at most 5 us | 0.91 us | ss | extracted core |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | logic bench |
-| Model agreement, bit error rate, bit flips, undecided cells | | not measured | | model not built yet |
-| Flow violations and slack | | not measured | | flow not built yet |
+| Model against transistors, decision cycles at +-0.5 mV | at most 15 % | 1.12 % | ss (0.97 at ff, 1.05 at tt) | model and extracted core |
+| Bit error rate, 320 cells at 2 mV sigma, 200 reads each | at most 0.5 % | 0 % | tt | model |
+| Bit flips against a golden read at 1.8 V and 27 C (stretch) | at most 3 % | 0 % | 1.62 and 1.98 V, -40 and 85 C | model |
+| Undecided cells (stretch) | at most 1 % | 0.26 % | tt | model |
+| Routing, antenna and open-net violations after the stock flow | 0 | 0 | | gates (stock flow) |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 1.214 and 0.109 ns | slow, fast | gates (stock flow) |
 
 The supply current is the readout's transistor current from vdd, without the host's ibias. The
 logic runs as RTL in these benches, so its own current is not in the figure. The noise figure
 leaves out the bridge, as the row asks. With the selected cell's chains and switches the total is
-18.8 uV at ff (noise bench, `vn_total_uv`). Rows that are not met or not built yet stand in
-[signoff/pending](signoff/pending), and so do the two rows of the project's own that the crossings
-miss ([doc/crossings.rst](doc/crossings.rst)).
+18.8 uV at ff (noise bench, `vn_total_uv`). As gates from the stock flow, the logic takes 191 uW
+at the typical corner and 20 MHz (flow bench), beside the readout's 1.25 mW. The two rows of the
+project's own that the crossings miss stand in [signoff/pending](signoff/pending)
+([doc/crossings.rst](doc/crossings.rst)); every row of the specification is built and met.
 
 The same run holds the project's own rows. The main ones:
 
@@ -82,10 +88,25 @@ The same run holds the project's own rows. The main ones:
 | Sum of q over 12 cycles after release, times the sign of vin | at least 1 | 4 | tt, +-2 mV | extracted core |
 | Offset bench against a planted 1.00 mV, and a planted 1 uA DAC excess | errors at most 0.05 mV | 0.0012, 0.0023 mV | tt | extracted core |
 | Bridge chain and switch noise (stretch, against the budget's 6 and 7.3 uV) | | 7.28 and 6.94 uV | ss | extracted core |
+| Whole circuit at +0.5 mV and -0.5 mV in the model bench, bit | 1 | 1 | every corner | extracted core |
+| Share of ones over the 320 cells and 200 reads | 30 to 70 % | 42.0 % | tt | model |
 
 The gm and int1 configurations each say SIGNOFF PASS: zero DRC errors in KLayout's deck and
 Magic's full rules, an LVS match, and their row on the extracted layout. Their layouts are in
 [doc/design.rst](doc/design.rst).
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project,
+and each must make its row fail.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| gm_inputs_crossed | the Gm inputs swapped at the column | loop_polarity (keyread) |
+| dac_down_source_crossed | the DAC's -1 source switch wired to vgp, which moves the offset that the model takes to about -3.1 mV (ones fall to 2.5 %) | key_balance, the model's share of ones (keyread) |
+| threshold_off_by_one | the logic's threshold at 383 | logic_failures (keyread) |
+| gm_layout_unit_crossed | one input unit of the Gm pair drawn on the wrong side | LVS (gm) |
+| int1_layout_pair_drain_crossed | a drain of int1's pair wired to the other side | LVS (int1) |
 
 ## Ports
 
@@ -170,9 +191,11 @@ order of their rows, so the whole-circuit rows of the project's own come first a
 | circuits/ | one subcircuit a file, with the reasons for its sizes beside the devices |
 | layout/ | Magic scripts that draw the Gm cell and int1, and the script that renders their pictures |
 | crossings/ | the configuration of the crossing runs, outside CI |
-| benches/ | ngspice decks, the decide command, and the logic testbench |
+| shares/ | the configuration of the budget's share runs, outside CI |
+| flow/ | the stock-flow configuration, constraints and script for keyread_ctrl |
+| benches/ | ngspice decks, the decide, model and keystats commands, and the logic testbenches |
 | rtl/ | keyread_ctrl.sv |
-| model/ | the Python error budget and loop model |
+| model/ | the real-number loop model (SystemVerilog), its population testbench, and the Python error budget |
 | signoff/ | the configurations (keyread, gm, int1), the copied limits and the pending list |
 | tests/ | tests, cases/ for inputs written here, faults/ for the planted faults |
 | doc/ | design, design review, crossings record, design-failure notes and plots |
