@@ -349,8 +349,9 @@ temperature. At tt, 1.8 V and 27 C the 20 offsets have a mean of -104 uV and a s
 The share of ones follows the draw of cells, 43.4 % of which are positive. The mean Hamming
 distance between the first keys of two dies is 7.76 bits of 16 at tt (190 pairs), against 8 for
 independent bits. No cell in the population changed its bit between 1.8 V, 27 C and any other
-condition, because the offsets move by a few microvolts over supply and temperature while a cell
-needs about 18 uV to decide at all.
+condition. A die's offset moves by 21 uV at most between 1.8 V, 27 C and the corners of the range
+(1 to 2 uV on average), and apart from one cell at 13.6 uV, which is mostly undecided, every cell
+lies at least 58.7 uV from its threshold (the die logs of the same CI run).
 
 Logic
 -----

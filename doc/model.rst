@@ -26,8 +26,9 @@ Noise is a seeded draw, one normal value a half cycle for the white part (varian
 sum of 13 first-order processes, two a decade from 1 Hz to 1 MHz, for the flicker part
 (S_w f_c / f). Every read draws its noise afresh from a seed made of the run's seed, the die and
 the read. The generator is written in plain SystemVerilog, so Icarus and Verilator give the same
-reads (``make model-agree``). The key statistics use Verilator, which runs the 64,000
-conversions of one condition in about 15 s, about 200 times faster than Icarus.
+reads (``make model-agree``). The key statistics use Verilator, which ran the 64,000
+conversions of ``make model-stats`` (typical parameters) in 15 to 18 s, some 200 times faster
+than Icarus.
 
 Parameters
 ----------
@@ -94,9 +95,11 @@ signoff runs it at tt, 1.8 V and 27 C for the bit error rate and the undecided c
 four corners of 1.62 to 1.98 V and -40 to 85 C for the flips.
 
 Note that a cell needs some 18 uV to decide within 511 cycles, while the input noise after the
-cascaded averaging of a long conversion is a few microvolts. Cells close enough to zero to be
-decided wrongly therefore mostly end undecided, and the bit error rate stays far below the
-undecided share. The test with doubled noise starts from four times the measured density for
+cascaded averaging of a long conversion is about 5 uV by hand estimate: the 16.1 nV/rtHz white
+density at tt gives 51 uV a cycle and about 4 uV over some 500 cycles, and the 4.25 kHz flicker
+corner adds about 3 uV from 1 Hz up to the 40 kHz of a 25 us conversion. Cells close enough to
+zero to be decided wrongly therefore mostly end undecided, and the bit error rate stays far below
+the undecided share. The test with doubled noise starts from four times the measured density for
 that reason.
 
 Error budget
@@ -144,7 +147,7 @@ the overruns.
      - 7.3 uV
      - 6.56 uV
      - 0.74 uV
-   * - noise of the row (limit 25 uV)
+   * - noise of the row (limit 25 uV), root-sum-square
      - 12.7 uV
      - 15.65 uV
      - 9.35 uV to the limit

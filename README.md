@@ -28,14 +28,13 @@ under [doc/failures](doc/failures).
 
 ## Results
 
-Every figure below comes from the last clean-clone run of `.ci/run` on 2026-12-21 (the run before it
-gave the same figures), as it runs `signoff run` on signoff/keyread.toml, gm.toml and int1.toml
+Every figure below comes from the last clean-clone run of `.ci/run` on 2026-12-21, as it runs `signoff run` on signoff/keyread.toml, gm.toml and int1.toml
 (build/signoff/NAME/spec/table.md of that run), except where a row names a make target that runs
 outside CI. The Gm cell and int1 are drawn, so every bench simulates their netlists extracted from
 the layout (wiring capacitance, no resistance), and every other block from its schematic with
 estimated wire loads and junction areas. That is the meaning of "extracted core" below. signoff
 labels such mixed runs "schematic" in its table. The worst case over tt, ss and ff is given, with
-its corner. Model figures come from the real-number model with parameters that its bench measured
+its corner. keyread, gm and int1 each said SIGNOFF PASS in that run. Model figures come from the real-number model with parameters that its bench measured
 on the extracted core at the same corner.
 
 | Row of the specification | Limit | Figure | Where | Source |
@@ -137,9 +136,11 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 XSPICE and d_cosim for Icarus, Icarus Verilog 13, Verilator 5 (the loop model's population runs),
 Magic and Netgen (layout, extraction and LVS), KLayout (DRC, and the layout pictures), OpenROAD
 and Yosys with the stock flow in `$FLOW_HOME` (the logic as gates), Python 3 with NumPy and
-pytest, GNU make, and the sky130A PDK under `$PDK_ROOT`. `make plots` also needs Matplotlib. `signoff run` prints one verdict as its last line, and only
-SIGNOFF PASS is signed off. While rows stand in [signoff/pending](signoff/pending), the verdict is
-SIGNOFF OPEN.
+pytest, GNU make, and the sky130A PDK under `$PDK_ROOT`. `make plots` also needs Matplotlib.
+`signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off. While a
+row under one of signoff's own keys stands in [signoff/pending](signoff/pending), the verdict is
+SIGNOFF OPEN. The two crossing rows there now are keys of the project's own, which CI prints
+and signoff does not judge.
 
 ## Use
 
@@ -172,17 +173,19 @@ settling cycles included.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| last CI run, all 8 cores busy, +0.25 mV and -0.25 mV | 4.92 and 4.63 s | 5.03 and 4.95 s | 4.61 and 4.93 s |
-| last CI run, +2 mV and -2 mV | 4.48 and 4.50 s | | |
-| the CI run before it, +0.25 mV and -0.25 mV | 3.73 and 3.79 s | 3.82 and 3.91 s | 3.99 and 3.97 s |
+| last CI run, all 8 cores busy, +0.25 mV and -0.25 mV | 5.04 and 4.98 s | 5.28 and 5.32 s | 5.14 and 4.98 s |
+| +2 mV, three conversions at once on the machine | 4.15 s | | |
 
-The last clean-clone `.ci/run` took 1564 s of wall time on 8 cores, 1360 s of it in the keyread
-spec check and 125 s in its planted faults. The run before it, on the same circuits and benches
-(it differed only in how the clock benches include int2's phase loads), took 1386 s, with 1188 s
-in the spec check. Both gave the same figures, so the difference is the machine's speed, which
-the CPU seconds a cycle show too. The spec check is bound by CPU (about 9,000 CPU seconds in the
-faster run), mostly the eight decide conversions of 600 to 700 s each. signoff starts runs in the
-order of their rows, so the whole-circuit rows of the project's own come first among them.
+The last clean-clone `.ci/run` took 2165 s of wall time on 8 cores, 1883 s of it in the keyread
+spec check and 133 s in its planted faults. That is six minutes above the 30 minutes that CI aims
+at. The spec check is bound by CPU, and about two thirds of it goes into whole-circuit conversions:
+the eight decide runs (5,800 s of run time), the model bench's six conversions at +-0.5 mV (about
+4,500 s, two at a time in each of three runs) and the polarity and two-cell runs (1,150 s). The
+keystats bench takes about 1,500 s over its five runs and the offset bench's 30 samples 1,260 s.
+A conversion at reltol 2e-3 took 45 % less CPU a cycle, but moved the +0.25 mV decision at tt
+from 135 to 141 cycles and the ff ones by up to 4, so the conversion deck stays at 1e-3
+(doc/failures/decide.rst). signoff starts runs in the order of their rows, locked rows first, so
+the model and keystats runs start once the decide and offset runs have freed their workers.
 
 ## Folders
 
