@@ -18,13 +18,13 @@ build/cosim/keyread_ctrl.vvp: rtl/keyread_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
-build/logic/keyread_ctrl_tb.vvp: rtl/keyread_ctrl.sv benches/logic/keyread_ctrl_tb.sv
+build/logic/keyread_ctrl_tb.vvp: rtl/keyread_ctrl.sv benches/logic/keyread_ctrl_tb.sv benches/logic/checks.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -I benches/logic -o $@ $(filter %.sv,$^)
 
-build/logic/keyread_model_tb.vvp: rtl/keyread_ctrl.sv model/keyread_analog.sv benches/logic/keyread_model_tb.sv
+build/logic/keyread_model_tb.vvp: rtl/keyread_ctrl.sv model/keyread_analog.sv benches/logic/keyread_model_tb.sv benches/logic/checks.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -I benches/logic -o $@ $(filter %.sv,$^)
 
 # Each script draws its block from the kit's device generators and writes NAME.mag and NAME.gds
 layout: $(LAYOUTS:%=build/layout/%.gds)

@@ -90,23 +90,10 @@ module keyread_ctrl_tb;
         else counted = 0;
     end
 
-    task automatic check(bit condition, string what);
-        checks++;
-        if (!condition) begin
-            failures++;
-            $display("FAIL at %0t ns: %s", $time, what);
-        end
-    endtask
+    `include "checks.svh"
 
     task automatic count_unknowns(string when);
-        logic [50:0] outputs;
-        outputs = {key, undecided, done, busy, sel, int_rst};
-        for (int index = 0; index < 51; index++) begin
-            if (outputs[index] === 1'bx || outputs[index] === 1'bz) begin
-                unknown_outputs++;
-                $display("UNKNOWN at %0t ns (%s): output bit %0d is %b", $time, when, index, outputs[index]);
-            end
-        end
+        scan_unknowns(when, 64'({key, undecided, done, busy, sel, int_rst}), 51);
     endtask
 
     task automatic idle_state(string when);

@@ -23,7 +23,7 @@ module keyread_model_tb;
     wire [15:0] sel;
     wire int_rst;
 
-    int model_checks = 0;
+    int checks = 0;
     int failures = 0;
     int unknown_outputs = 0;
 
@@ -41,23 +41,10 @@ module keyread_model_tb;
           0.3465e-3, 8e-3, -8e-3, 0.0, 0.39e-3, 0.31e-3, 1e-3, -1e-3}
     };
 
-    task automatic check(bit condition, string what);
-        model_checks++;
-        if (!condition) begin
-            failures++;
-            $display("FAIL at %0t ns: %s", $time, what);
-        end
-    endtask
+    `include "checks.svh"
 
     task automatic count_unknowns(string when);
-        logic [52:0] outputs;
-        outputs = {key, undecided, done, busy, sel, int_rst, q_up, q_dn};
-        for (int index = 0; index < 53; index++) begin
-            if (outputs[index] === 1'bx || outputs[index] === 1'bz) begin
-                unknown_outputs++;
-                $display("UNKNOWN at %0t ns (%s): output bit %0d is %b", $time, when, index, outputs[index]);
-            end
-        end
+        scan_unknowns(when, 64'({key, undecided, done, busy, sel, int_rst, q_up, q_dn}), 53);
     endtask
 
     function automatic real magnitude(real value);
@@ -146,7 +133,7 @@ module keyread_model_tb;
         model.load_params(params_path, loaded);
         if (!loaded) begin
             $display("FAIL: %s", model.params_error);
-            $display("model_checks = %0d", model_checks);
+            $display("model_checks = %0d", checks);
             $display("failures = %0d", failures + 1);
             $display("unknown_outputs = %0d", unknown_outputs);
             $finish;
@@ -163,7 +150,7 @@ module keyread_model_tb;
         readout("plain", 0, 0.0);
         readout("die offset", 1, -0.35e-3);
 
-        $display("model_checks = %0d", model_checks);
+        $display("model_checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
@@ -173,7 +160,7 @@ module keyread_model_tb;
     initial begin
         repeat (20000) @(posedge clk);
         $display("FAIL: the testbench did not finish within 20000 cycles");
-        $display("model_checks = %0d", model_checks);
+        $display("model_checks = %0d", checks);
         $display("failures = %0d", failures + 1);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
