@@ -61,8 +61,8 @@ def test_white_noise_variance(harness):
     variance = figure(result.stdout, "white_variance_v2")
     expected = figure(result.stdout, "white_variance_set_v2")
 
-    # 16 nV/sqrt(Hz) over 25 ns: (16e-9)^2 / 50e-9
-    assert expected == pytest.approx(16e-9 ** 2 / 50e-9, rel=1e-6)
+    # 16.12 nV/sqrt(Hz) over 25 ns: (16.12e-9)^2 / 50e-9
+    assert expected == pytest.approx(16.12e-9 ** 2 / 50e-9, rel=1e-6)
     assert variance == pytest.approx(expected, rel=0.03)
     assert abs(figure(result.stdout, "white_mean_v")) < 5 * math.sqrt(expected / 200000)
 

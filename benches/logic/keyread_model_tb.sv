@@ -121,8 +121,12 @@ module keyread_model_tb;
         check((key & ~expected_undecided) === expected_key,
               $sformatf("%s: key %h, expected %h on the decided cells", name, key, expected_key));
         check(undecided === expected_undecided, $sformatf("%s: undecided %h, expected %h", name, undecided, expected_undecided));
-        check(busy === 1'b0 && int_rst === 1'b1 && q_up === 1'b0 && q_dn === 1'b0,
-              $sformatf("%s: busy %b, int_rst %b, q_up %b, q_dn %b after done", name, busy, int_rst, q_up, q_dn));
+        check(busy === 1'b0 && int_rst === 1'b1, $sformatf("%s: busy %b, int_rst %b after done", name, busy, int_rst));
+
+        // q holds the last decision until the next rising edge, which sees int_rst high
+        @(posedge clk);
+        #2;
+        check(q_up === 1'b0 && q_dn === 1'b0, $sformatf("%s: q_up %b, q_dn %b a rising edge after done", name, q_up, q_dn));
     endtask
 
     initial begin

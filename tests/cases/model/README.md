@@ -5,7 +5,7 @@ testbench (model/keystats_tb.sv). The dies files are written by `make_cells.py`.
 
 | File | Content | Expected |
 |---|---|---|
-| typical.params | typical figures from the block benches at tt (VFS 6.0 mV) | read |
+| typical.params | the loop parameters that the model and keystats benches measured at tt in CI (VFS 6.0 mV) | read |
 | garbled.params | gm_s written as "0.462 mS" | refused |
 | missing.params | no flicker_corner_hz | refused |
 | unknown.params | an extra name, gain_v | refused |
