@@ -17,7 +17,7 @@ Operation
 A rising edge on start begins a readout of the 16 cells. For each cell the logic selects it,
 holds both integrators in reset for eight cycles while the bridge and the common-mode loops
 settle, and then counts quantizer outputs from the release until the flag. The number of cycles
-is about sqrt(768 VFS / |vin|), with VFS = 6.0 mV at tt: 136 cycles at 0.25 mV, 96 at 0.5 mV and
+is about ``sqrt(768 VFS / |vin|)``, with VFS = 6.0 mV at tt: 136 cycles at 0.25 mV, 96 at 0.5 mV and
 48 at 2 mV. The smallest input that decides within 511 cycles is about 18 uV. A whole readout
 takes at most 16 x (8 + 511) cycles, 415 us at 20 MHz, and about 16 x (8 + 77) cycles (68 us) for
 cells drawn at 2 mV sigma (the mean of the 64,000 conversions of the keystats bench at tt in the
@@ -87,140 +87,287 @@ Performance
 -----------
 
 Every figure below comes from the clean-clone CI run of 2026-12-21 (``.ci/run``, which runs
-``signoff run`` on signoff/keyread.toml, gm.toml and int1.toml) unless the Run column names a
-make target that runs outside CI. Source says what was simulated. "Extracted core" means the Gm
+``signoff run`` on signoff/keyread.toml, gm.toml and int1.toml, build/signoff/keyread/spec/table.md
+of that run) unless the text names a make target that runs outside CI. Source says what was simulated. "Extracted core" means the Gm
 cell and int1 as netlists extracted from their layouts (wiring capacitance, no resistance) and
 every other block as its schematic with estimated wire loads and junction areas, which signoff
-labels "schematic" in its table. "Model" means the real-number model with parameters that the
-same bench measured on the extracted core at the same corner. Where a row holds at every corner
-the worst figure is given with its corner.
+labels "schematic" in its table, and "schematic" means a bench with neither of them. "Model"
+means the real-number model with parameters that the same bench measured on the extracted core
+at the same corner. The worst figure is given with its corner, and the range over the corners in
+parentheses.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
-   :widths: 38 12 13 14 13 10
+   :widths: 44 16 16 12 12
 
    * - Row
      - Limit
      - Figure
      - Corner
      - Source
-     - Run
-   * - Cycles to a decision at +-0.25 mV, nominal devices
-     - at most 200
-     - 147 (126 to 147)
+   * - Cycles to a decision at +-0.25 mV, nominal devices (transistors)
+     - at most 200 cycles
+     - 147 (126 to 147) cycles
      - ff
      - extracted core
-     - CI
-   * - Correct bit at +-0.25 mV
-     - 1
+   * - Correct bit at +-0.25 mV, nominal devices (transistors)
+     - at least 1
      - 1
      - every corner, both signs
      - extracted core
-     - CI
-   * - Cycles to a correct decision at +-2 mV
-     - at most 70
-     - 49
-     - tt
+   * - Cycles to a correct decision at +-2 mV (transistors)
+     - at most 70 cycles
+     - 49 (48 to 49) cycles
+     - tt, both signs
      - extracted core
-     - CI
-   * - Correct bit at +-2 mV
-     - 1
+   * - Correct bit at +-2 mV (transistors)
+     - at least 1
      - 1
      - tt, both signs
      - extracted core
-     - CI
-   * - Supply current during a conversion, bridge drive included
+   * - Supply current during a conversion, bridge drive included (transistors)
      - at most 1.6 mA
-     - 0.695 mA
+     - 0.6952 (0.6951 to 0.6952) mA
      - tt
      - extracted core
-     - CI
-   * - Input noise of the Gm cell and int1, 1 Hz to 1 MHz (.noise estimate)
+   * - Input-referred noise of Gm cell and first integrator, 1 Hz to 1 MHz (.noise estimate)
      - at most 25 uV
-     - 16.90 uV
+     - 16.9 (13.4 to 16.9) uV
      - ff
      - extracted core
-     - CI
-   * - The same on the Gm and int1 schematics
-     - at most 25 uV
-     - 16.87 uV
+   * - Input-referred offset sigma of Gm cell, first integrator and DAC (mismatch run)
+     - at most 0.4 mV
+     - 0.3185 mV
+     - tt (30 samples)
+     - extracted core
+   * - Phase margin of the bridge drive's regulator loop
+     - at least 45 deg
+     - 59.83 (59.83 to 72) deg
+     - ss
+     - extracted core
+   * - Phase margin of the first integrator's differential loop
+     - at least 55 deg
+     - 81.23 (81.23 to 90.52) deg
+     - ff
+     - extracted core
+   * - Phase margin of the first integrator's common-mode loop
+     - at least 45 deg
+     - 51.7 (51.7 to 54.23) deg
+     - ff
+     - extracted core
+   * - Phase margin of the Gm cell's common-mode loop
+     - at least 45 deg
+     - 52.17 (52.17 to 53.39) deg
+     - ff
+     - extracted core
+   * - Phase margin of the second integrator's differential loop
+     - at least 55 deg
+     - 91.07 (91.07 to 93.43) deg
      - ff
      - schematic
-     - make noise-schematic
-   * - Offset sigma of the Gm cell, int1 and the DAC, 30 samples
-     - at most 0.4 mV
-     - 0.319 mV
+   * - Phase margin of the second integrator's common-mode loop
+     - at least 45 deg
+     - 59.83 (59.83 to 68.41) deg
      - tt
+     - schematic
+   * - Time from the supply ramp's end until every bias and common-mode node has settled
+     - at most 5 us
+     - 0.9058 (0.4982 to 0.9058) us
+     - ss
      - extracted core
-     - CI
-   * - The same, 300 samples
-     - at most 0.4 mV
-     - 0.298 mV
-     - tt
-     - extracted core
-     - make mismatch
-   * - Phase margin of int1 (phi1, phi2 and reset)
-     - at least 55 deg
-     - 81.2 deg
-     - ff
-     - extracted core
-     - CI
-   * - Phase margin of int1 alone, gm and int1 configurations
-     - at least 55 deg
-     - 81.2 deg
-     - ff
-     - extracted layout
-     - CI
-   * - Model against transistors, cycles at +-0.5 mV
+   * - Model against transistors, decision cycles at +-0.5 mV, same corner
      - at most 15 %
-     - 1.12 % (0.97 to 1.12)
+     - 1.124 (0.9709 to 1.124) %
      - ss
      - model and extracted core
-     - CI
-   * - Bit error rate, 320 cells, 200 reads each
+   * - Bit error rate, 320 cells at 2 mV sigma, 200 reads each (model)
      - at most 0.5 %
      - 0 %
      - tt
      - model
-     - CI
-   * - Bit flips against a golden read at 1.8 V, 27 C (stretch)
+   * - Bit flips against a golden read at 1.8 V and 27 C (model) (stretch)
      - at most 3 %
      - 0 %
-     - every corner of 1.62 to 1.98 V and -40 to 85 C
+     - 1.62 and 1.98 V, -40 and 85 C
      - model
-     - CI
-   * - Undecided cells (stretch)
+   * - Cells left undecided after 511 cycles (model) (stretch)
      - at most 1 %
-     - 0.26 %
+     - 0.2562 %
      - tt
      - model
-     - CI
-   * - Failed checks of the logic benches, unknown outputs after reset
-     - 0, 0
-     - 0, 0
-     - none (RTL in Icarus)
+   * - Failed checks of the self-checking logic bench
+     - at most 0
+     - 0
+     - none
      - RTL and model
-     - CI
-   * - Routing, antenna and open-net violations after the stock flow
+   * - Outputs unknown after reset in Icarus
+     - at most 0
      - 0
+     - none
+     - RTL
+   * - Routing DRC, antenna and open-net violations after the stock flow
+     - at most 0
      - 0
-     - none (flow)
+     - none
      - gates
-     - CI
-   * - Worst setup and hold slack, slow and fast corners, 5 % derate
+   * - Worst setup slack at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - 1.214 ns, 0.109 ns
-     - slow, fast
+     - 1.214 ns
+     - slow
      - gates
-     - CI
+   * - Worst hold slack at the slow and fast corners with a 5% derate
+     - at least 0 ns
+     - 0.1092 ns
+     - fast
+     - gates
 
-The rows of the project's own that judge the blocks (phase margins of the bridge drive, the Gm
-cell's and int2's loops, power-up, DAC match, full scale and charge, the quantizer's timing, the
-clock phases) are in the README with their figures. Two of them miss at the crossings of the
-specification's ranges, outside CI (make crossings): the Gm transconductance gives 0.356 mS at
-ff, 85 C and 1.62 V with high resistors (0.375 to 0.625 mS asked), and int2 settles to 0.46 %
-there (0.1 % asked). Every conversion at +-0.25 mV is still correct there, in 128 to 142 cycles.
-The stretch row on the chain noise against the budget's 6 uV is missed, with 7.28 uV at ss.
+.. list-table:: Rows of the project's own
+   :header-rows: 1
+   :widths: 44 16 16 12 12
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Correct bit of the whole circuit at +0.5 mV in the model bench (transistors)
+     - at least 1
+     - 1
+     - every corner
+     - extracted core
+   * - Correct bit of the whole circuit at -0.5 mV in the model bench (transistors)
+     - at least 1
+     - 1
+     - every corner
+     - extracted core
+   * - Share of ones over 320 cells and 200 reads each (model, offsets from the circuit)
+     - at least 30, at most 70 %
+     - 42.04 %
+     - tt
+     - model
+   * - Correct bit of cell 1 at -2 mV, converted after cell 0 at +8 mV (transistors)
+     - at least 1
+     - 1
+     - tt
+     - extracted core
+   * - Cycles to the decision of cell 1 at -2 mV, converted after cell 0 at +8 mV (transistors)
+     - at most 70 cycles
+     - 48 cycles
+     - tt
+     - extracted core
+   * - Sum of q over the first 12 cycles after release at +-2 mV, times the sign of vin (transistors)
+     - at least 1
+     - 4
+     - tt
+     - extracted core
+   * - Input-referred noise of the selected cell's four chains, 1 Hz to 1 MHz, against the budget's 6 uV (.noise estimate) (stretch)
+     - at most 6 uV
+     - 7.277 (5.192 to 7.277) uV, missed
+     - ss
+     - extracted core
+   * - Input-referred noise of the selected cell's switches, 1 Hz to 1 MHz, against the budget's 7.3 uV (.noise estimate) (stretch)
+     - at most 7.3 uV
+     - 6.938 (6.453 to 6.938) uV
+     - ss
+     - extracted core
+   * - Offset bench against a planted 1.00 mV input offset, nominal devices
+     - at most 0.05 mV
+     - 0.001195 mV
+     - tt
+     - extracted core
+   * - Offset bench against a planted 1 uA excess on the DAC's +1 sink, nominal devices
+     - at most 0.05 mV
+     - 0.002256 mV
+     - tt
+     - extracted core
+   * - Drop across the selected bridge cell, 0.40 V within 15 %
+     - at least 0.34, at most 0.46 V
+     - 0.4291 (0.3904 to 0.4291) V
+     - ff
+     - extracted core
+   * - Common mode of the bridge outputs, 0.45 V within 15 %
+     - at least 0.3825, at most 0.5175 V
+     - 0.4805 (0.4385 to 0.4805) V
+     - ff
+     - extracted core
+   * - DAC +1 and -1 charges per window matched to 1 % (mean and 3 sigma of 30 mismatch samples)
+     - at least -1, at most 1 %
+     - -0.09167 to 0.05836 %
+     - tt (30 samples)
+     - schematic
+   * - Common-mode charge that the DAC moves into the Gm outputs in one window with q nonzero
+     - at most 5 fC
+     - 0.5391 (0.1019 to 0.5391) fC
+     - ss
+     - schematic
+   * - DAC full scale referred to the input, 6 mV within 10 %, from the real Gm cell, DAC and window
+     - at least 5.4, at most 6.6 mV
+     - 5.997 mV
+     - tt
+     - extracted core
+   * - DAC full scale referred to the input, within the range that keeps +-0.25 mV at 170 cycles or fewer
+     - at least 3.5, at most 9 mV
+     - 5.295 (5.295 to 7.043) mV
+     - ss
+     - extracted core
+   * - Gm cell transconductance, 0.5 mS within 25 %
+     - at least 0.375, at most 0.625 mS
+     - 0.4637 (0.4637 to 0.4802) mS
+     - tt
+     - extracted core
+   * - Lowest Gm output common mode in a quarter-mV conversion, above the level where its NMOS cascodes let go
+     - at least 0 mV
+     - 73.93 (73.93 to 192.9) mV
+     - ff
+     - extracted core
+   * - A positive y1 step moves y2 up at once through Cff
+     - at least 0 mV
+     - 4.7 (4.7 to 4.813) mV
+     - ff
+     - schematic
+   * - A positive y1 step moves y2 up again after phi2 through Cs
+     - at least 0 mV
+     - 4.551 (4.551 to 4.709) mV
+     - ff
+     - schematic
+   * - int2 settling error at the end of phi2
+     - at most 0.1 %
+     - 0.0601 (0.01301 to 0.0601) %
+     - ff
+     - schematic
+   * - Worst on-resistance of the y1 sampling switches over y1's swing
+     - at most 5 kOhm
+     - 1.667 (0.2703 to 1.667) kOhm
+     - ss
+     - schematic
+   * - Time from q valid, 1 mV past the threshold, to the opening of the DAC window
+     - at least 0 ns
+     - 1.344 (1.344 to 3.44) ns
+     - ss
+     - schematic
+   * - Wrong decisions 1 mV either side of the thresholds
+     - at most 0
+     - 0
+     - tt
+     - schematic
+   * - Smallest gap between phi1 and phi2
+     - at least 1 ns
+     - 1.304 (1.304 to 1.776) ns
+     - ff
+     - schematic
+   * - Highest level of the DAC window while int_rst is high
+     - at most 0.1 V
+     - 0.0006253 (0.0004273 to 0.0006253) V
+     - ff
+     - schematic
+
+Outside CI, ``make noise-schematic`` gives 16.87 uV at ff for the noise row on the schematics of
+the Gm cell and int1, and ``make mismatch`` gives an offset sigma of 0.298 mV over 300 samples at
+tt (extracted core). The stretch row on the chain noise against the budget's 6 uV is missed, with
+7.28 uV at ss. Two of the project's rows miss at the crossings of the specification's ranges,
+outside CI (make crossings, crossings.rst): the Gm transconductance gives 0.356 mS at ff, 85 C
+and 1.62 V with high resistors (0.375 to 0.625 mS asked), and int2 settles to 0.46 % there (0.1 %
+asked). Every conversion at +-0.25 mV is still correct there, in 128 to 142 cycles.
 
 Power
 -----

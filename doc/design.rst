@@ -9,7 +9,7 @@ with a proportional feed-in path follows, and two StrongARM comparators quantize
 0 or +1. The logic accumulates q twice and flags the cell when the second sum reaches +-384.
 
 With a DAC full scale VFS referred to the input, the second sum grows as n(n+1)/2 times vin/VFS,
-so a decision takes about sqrt(768 VFS / |vin|) cycles. At VFS = 6 mV that is 136 cycles at
+so a decision takes about ``sqrt(768 VFS / |vin|)`` cycles. At VFS = 6 mV that is 136 cycles at
 0.25 mV and 48 at 2 mV. The clock generator's window sets the DAC charge, so VFS in the circuit is
 
     VFS = I_dac * T_window / (Gm * T_clock)

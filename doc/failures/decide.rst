@@ -39,12 +39,12 @@ safe side.
 A looser reltol for CI time
 ---------------------------
 
-With the model and keystats benches in, the clean-clone CI run took 2165 s, above its 30-minute
-aim, and the conversions are most of its CPU. The conversion deck was tried at reltol 2e-3 and
+With the model and keystats benches in, the first clean-clone CI run took 2165 s, above its
+30-minute aim, and the conversions are most of its CPU. The conversion deck was tried at reltol 2e-3 and
 3e-3 on a copy of the project (signoff sim, tt, +2 mV, three runs at once): 2.29 and 2.42 s of CPU
 a cycle against 4.15 s at 1e-3, and 49 and 50 cycles against 48. At 2e-3 the +-0.25 mV runs at
 the three corners (six at once) gave 136 and 141 cycles at tt, 126 and 127 at ss and 151 and 148
 at ff, against 136, 135, 126, 126, 147 and 146 at 1e-3 in the CI run, every bit still right.
 The +0.25 mV count at tt moved by six cycles (4 %), a loss of accuracy on the specification's
-defining row that we did not trade for CI time, so the deck stays at 1e-3 and CI stays over its
-aim.
+defining row that we did not trade for CI time, so the deck stays at 1e-3. The next clean-clone
+run of the same circuits took 1761 s, so CI lands near its aim, on one side or the other.
