@@ -6,10 +6,11 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from model.budget import LIMIT_CYCLES
+
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "keystats" / "Vkeystats_tb"
 CELLS = 16
-LIMIT_CYCLES = 511
 
 # Names of the parameter file, in SI units
 PARAMETERS = ("period_s", "gm_s", "cint_f", "dc_gain", "idac_a", "window_s", "cs_ratio", "cff_ratio",
@@ -46,6 +47,25 @@ def write_parameters(path, parameters):
             raise HarnessError(f"{name} is not finite")
         lines.append(f"{name} {value!r}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """A parameter file as the model reads it: name and value a line, '#' comments."""
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in PARAMETERS or fields[0] in found:
+            raise HarnessError(f"{path}:{number}: not a name of the model and one value")
+        try:
+            found[fields[0]] = float(fields[1])
+        except ValueError:
+            raise HarnessError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+    missing = [name for name in PARAMETERS if name not in found]
+    if missing:
+        raise HarnessError(f"{path}: no value for {', '.join(missing)}")
+    return found
 
 
 def write_population(path, dies):

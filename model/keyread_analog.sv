@@ -99,34 +99,35 @@ module keyread_analog (
         return character >= "0" && character <= "9";
     endfunction
 
+    // Moves position past a run of digits and gives its length
+    task automatic skip_digits(input string token, inout int position, output int count);
+        count = 0;
+        while (position < token.len() && is_digit(token[position])) begin
+            position++;
+            count++;
+        end
+    endtask
+
     // Accepts a decimal number with an optional sign, fraction and exponent, and nothing else
     task automatic parse_real(input string token, output bit ok, output real value);
         int position = 0;
-        int digits = 0;
+        int digits;
+        int more;
         ok = 1'b0;
         value = 0.0;
         if (position < token.len() && (token[position] == "+" || token[position] == "-")) position++;
-        while (position < token.len() && is_digit(token[position])) begin
-            position++;
-            digits++;
-        end
+        skip_digits(token, position, digits);
         if (position < token.len() && token[position] == ".") begin
             position++;
-            while (position < token.len() && is_digit(token[position])) begin
-                position++;
-                digits++;
-            end
+            skip_digits(token, position, more);
+            digits += more;
         end
         if (digits == 0) return;
         if (position < token.len() && (token[position] == "e" || token[position] == "E")) begin
             position++;
-            digits = 0;
             if (position < token.len() && (token[position] == "+" || token[position] == "-")) position++;
-            while (position < token.len() && is_digit(token[position])) begin
-                position++;
-                digits++;
-            end
-            if (digits == 0) return;
+            skip_digits(token, position, more);
+            if (more == 0) return;
         end
         if (position != token.len()) return;
         value = token.atoreal();

@@ -18,13 +18,7 @@ TYPICAL = ROOT / "tests" / "cases" / "model" / "typical.params"
 
 
 def parameters(**changes):
-    found = {}
-    for line in TYPICAL.read_text().splitlines():
-        fields = line.split("#")[0].split()
-        if fields:
-            found[fields[0]] = float(fields[1])
-    found.update(changes)
-    return found
+    return {**harness.read_parameters(TYPICAL), **changes}
 
 
 def dies(name):
@@ -143,3 +137,12 @@ def harness_population():
             fields = [float(field) for field in line.split()]
             rows.append((fields[1], fields[2:]))
     return rows
+
+
+def test_parameter_reader_matches_the_model():
+    found = harness.read_parameters(TYPICAL)
+    assert found["gm_s"] == pytest.approx(0.461883e-3)
+    assert set(found) == set(harness.PARAMETERS)
+    for name in ("garbled.params", "missing.params", "unknown.params"):
+        with pytest.raises(harness.HarnessError):
+            harness.read_parameters(ROOT / "tests" / "cases" / "model" / name)

@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from model.harness import CELLS, run  # noqa: E402
+from model.harness import CELLS, HarnessError, read_parameters, run  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
 OFFSETS_CSV = OUT / "offset_samples.csv"
@@ -50,26 +50,6 @@ def save(fig, name):
     print(f"wrote doc/plots/{name}")
 
 
-def model_parameters(log):
-    """The model's parameter file from the model bench's printed figures at one corner."""
-    found = printed(log)
-    return {
-        "period_s": 50e-9,
-        "gm_s": found["gm_ms"] * 1e-3,
-        "cint_f": found["cint_pf"] * 1e-12,
-        "dc_gain": found["dc_gain"],
-        "idac_a": found["idac_ua"] * 1e-6,
-        "window_s": found["window_ns"] * 1e-9,
-        "cs_ratio": found["cs_ratio"],
-        "cff_ratio": found["cff_ratio"],
-        "vq_up_v": found["vq_mv"] * 1e-3,
-        "vq_dn_v": -found["vq_mv"] * 1e-3,
-        "offset_v": found["offset_uv"] * 1e-6,
-        "noise_white_v": 0.0,
-        "flicker_corner_hz": 0.0,
-    }
-
-
 def cycles_against_input(spec, scratch):
     """Model lines (noiseless, each corner's parameters from the model bench) and the transistor conversions."""
     magnitudes = [20e-6 * (10e-3 / 20e-6) ** (index / 47) for index in range(48)]
@@ -77,7 +57,8 @@ def cycles_against_input(spec, scratch):
     markers = {"tt": "o", "ss": "s", "ff": "^"}
     fig, axes = figure()
     for corner in CORNERS:
-        parameters = model_parameters(spec / "model" / corner / "command.log")
+        # the noiseless parameters that the model bench ran at this corner
+        parameters = read_parameters(spec / "model" / corner / "model.params")
         dies = [(0.0, [magnitude] * CELLS) for magnitude in magnitudes]
         reads = run(scratch, f"sweep_{corner}", parameters, dies, reads=1, seed=1, noise=False)
         line = [(magnitude * 1e3, read.cycles[0]) for magnitude, read in zip(magnitudes, reads) if read.bit(0) is not None]
@@ -218,6 +199,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (PlotError, KeyError, OSError) as error:
+    except (PlotError, HarnessError, KeyError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)
