@@ -173,21 +173,21 @@ settling cycles included.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| last CI run, all 8 cores busy, +0.25 mV and -0.25 mV | 4.76 and 5.06 s | 5.02 and 5.04 s | 4.85 and 4.81 s |
+| last CI run, all 8 cores busy, +0.25 mV and -0.25 mV | 3.63 and 3.74 s | 3.51 and 4.11 s | 3.44 and 3.74 s |
 | +2 mV, three conversions at once on the machine | 4.15 s | | |
 
-The last clean-clone `.ci/run` took 1761 s of wall time on 8 cores, 1496 s of it in the keyread
-spec check and 114 s in its planted faults. A clean-clone run of the same circuits and benches
-earlier that day took 2165 s (1883 s in the spec check) with the same row figures, so CI lands
-near its 30-minute aim, on one side or the other. The spec check is bound by CPU, and about
-two thirds of it goes into whole-circuit conversions: the eight decide runs (5,560 s of run time
-in the last run), the model bench's six conversions at +-0.5 mV (two at a time in each of its
-three runs, 1,420 s of wall time) and the polarity and two-cell runs. The keystats bench takes
-about 970 s over its five runs and the offset bench's 30 samples 1,070 s. A conversion at reltol
-2e-3 took 45 % less CPU a cycle, but moved the +0.25 mV decision at tt from 135 to 141 cycles and
-the ff ones by up to 4, so the conversion deck stays at 1e-3 (doc/failures/decide.rst). signoff
-starts runs in the order of their rows, locked rows first, so the model and keystats runs start
-once the decide and offset runs have freed their workers.
+The last clean-clone `.ci/run` took 1825 s of wall time on 8 cores, 1560 s of it in the keyread
+spec check and 128 s in its planted faults. Two clean-clone runs of the same circuits and benches
+earlier that day took 2165 s and 1761 s with the same row figures, so CI lands near its 30-minute
+aim, on one side or the other. The spec check is bound by CPU, and about two thirds of it goes
+into whole-circuit conversions: the eight decide runs (4,220 s of run time in the last run), the
+model bench's six conversions at +-0.5 mV (two at a time in each of its three runs, 2,180 s of
+wall time) and the polarity and two-cell runs. The keystats bench takes about 1,500 s over its
+five runs and the offset bench's 30 samples 1,040 s. A conversion at reltol 2e-3 took 45 % less
+CPU a cycle, but moved the +0.25 mV decision at tt from 135 to 141 cycles and the ff ones by up to
+4, so the conversion deck stays at 1e-3 (doc/failures/decide.rst). signoff starts runs in the
+order of their rows, locked rows first, so the model and keystats runs start once the decide and
+offset runs have freed their workers.
 
 ## Folders
 
