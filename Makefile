@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := gm int1
 MODEL_BINARY := build/model/keystats/Vkeystats_tb
+MODEL_INCLUDES := model/parameters.svh model/random.svh
 
 all: rtl layout decide-typical
 
@@ -22,9 +23,9 @@ build/logic/keyread_ctrl_tb.vvp: rtl/keyread_ctrl.sv benches/logic/keyread_ctrl_
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -I benches/logic -o $@ $(filter %.sv,$^)
 
-build/logic/keyread_model_tb.vvp: rtl/keyread_ctrl.sv model/keyread_analog.sv benches/logic/keyread_model_tb.sv benches/logic/checks.svh
+build/logic/keyread_model_tb.vvp: rtl/keyread_ctrl.sv model/keyread_analog.sv benches/logic/keyread_model_tb.sv benches/logic/checks.svh $(MODEL_INCLUDES)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -I benches/logic -o $@ $(filter %.sv,$^)
+	iverilog -g2012 -Wall -I benches/logic -I model -o $@ $(filter %.sv,$^)
 
 # Each script draws its block from the kit's device generators and writes NAME.mag and NAME.gds
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -52,13 +53,13 @@ MODEL_ARGS = +params=$(MODEL_PARAMS) +cells=$(MODEL_CELLS) +reads=$(MODEL_READS)
 
 model-harness: $(MODEL_BINARY) build/model/keystats.vvp
 
-$(MODEL_BINARY): $(MODEL_SOURCES)
+$(MODEL_BINARY): $(MODEL_SOURCES) $(MODEL_INCLUDES)
 	@mkdir -p $(@D)
-	verilator --binary --timing --build-jobs 1 --Mdir $(@D) --top-module keystats_tb $^ > build/model/verilator.log 2>&1 || { tail -n 20 build/model/verilator.log; exit 1; }
+	verilator --binary --timing --build-jobs 1 --Mdir $(@D) -Imodel --top-module keystats_tb $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { tail -n 20 build/model/verilator.log; exit 1; }
 
-build/model/keystats.vvp: $(MODEL_SOURCES)
+build/model/keystats.vvp: $(MODEL_SOURCES) $(MODEL_INCLUDES)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -I model -o $@ $(MODEL_SOURCES)
 
 model-stats: $(MODEL_BINARY)
 	$(MODEL_BINARY) $(MODEL_ARGS) +out=$(MODEL_OUT)

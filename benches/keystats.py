@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy
 
-from decide import ROOT, BenchError, figures, inline, run_deck, subcircuits
+from simulation import ROOT, BenchError, figures, inline, run_deck, subcircuits
 from loop_parameters import measure, printed
 
 sys.path.insert(0, str(ROOT))

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from decide import ROOT, BenchError, figures, inline, run_deck, subcircuits
+from simulation import ROOT, BenchError, figures, inline, run_deck, subcircuits
 
 PERIOD = 50e-9
 OFFSET_FIGURES = ["window_ns", "duty", "idac_ua", "gm_ms", "vfs_mv", "vos_mv"]

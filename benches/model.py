@@ -11,7 +11,8 @@ from pathlib import Path
 
 from concurrent.futures import ThreadPoolExecutor
 
-from decide import ROOT, BenchError, conversion, decision, link_logic
+from conversion import conversion, decision, link_logic
+from simulation import ROOT, BenchError
 from loop_parameters import measure, printed
 
 sys.path.insert(0, str(ROOT))

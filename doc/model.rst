@@ -26,7 +26,9 @@ Noise is a seeded draw, one normal value a half cycle for the white part (varian
 sum of 13 first-order processes, two a decade from 1 Hz to 1 MHz, for the flicker part
 (S_w f_c / f). Every read draws its noise afresh from a seed made of the run's seed, the die and
 the read. The generator is written in plain SystemVerilog, so Icarus and Verilator give the same
-reads (``make model-agree``). The key statistics use Verilator, which ran the 64,000
+reads (``make model-agree``). The module itself holds the loop equations and the noise
+recursions, and two include files hold the parameter-file reader with its text helpers
+(model/parameters.svh) and the generator (model/random.svh). The key statistics use Verilator, which ran the 64,000
 conversions of ``make model-stats`` (typical parameters) in 15 to 18 s, some 200 times faster
 than Icarus.
 

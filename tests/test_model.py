@@ -13,7 +13,7 @@ SOURCES = ["rtl/keyread_ctrl.sv", "model/keyread_analog.sv", "model/keystats_tb.
 @pytest.fixture(scope="module")
 def harness(tmp_path_factory):
     binary = tmp_path_factory.mktemp("model") / "keystats.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary)] + SOURCES, cwd=ROOT, check=True)
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", "model", "-o", str(binary)] + SOURCES, cwd=ROOT, check=True)
     return binary
 
 
