@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout bench-logic flow model-harness model-stats model-agree decide-typical budget budget-shares plots test check crossings mismatch noise-schematic clean
+.PHONY: all rtl layout bench-logic flow model-harness model-stats model-agree model-range decide-typical budget budget-shares plots test check crossings mismatch noise-schematic clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := gm int1
@@ -85,6 +85,10 @@ JOBS ?= 4
 crossings: rtl layout
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks > build/crossings-blocks.txt 2>&1; tail -n 60 build/crossings-blocks.txt
 	$(SIGNOFF) sim crossings/crossings.toml decide --corner $(CROSSINGS) --at vin=0.00025,-0.00025 -j $(JOBS) --out build/crossings/decide > build/crossings-decide.txt 2>&1; tail -n 20 build/crossings-decide.txt
+
+# Outside CI: the model against the transistors at +-0.1 mV and at +-8 mV, beyond full scale, at tt
+model-range: rtl layout
+	$(SIGNOFF) sim ranges/ranges.toml model_range --corner tt --out build/model-range > build/model-range.txt 2>&1; grep "^model_range" build/model-range.txt
 
 # Outside CI: the offset bench over 300 mismatch samples at tt
 mismatch: layout

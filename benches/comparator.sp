@@ -38,8 +38,9 @@ cqd qdn 0 5f
 .include phase_loads.inc
 
 * A 0.1 ns step limit moved the decision time and the margin by 16 ps at most (tt and ss) from
-* what the 10 ps print step alone gave, in about half the CPU time.
-.tran 10p 460n 0 0.1n
+* what the 10 ps print step alone gave, in about half the CPU time. 0.25 ns moved them by 3 ps
+* more at tt, in a little over half the time again.
+.tran 10p 460n 0 0.25n
 .save v(vdd) v(ck) v(win) v(qup) v(qdn) v(vqp) v(vqn) v(vcm) v(vcmg) v(y2p) v(y2n)
 
 .control

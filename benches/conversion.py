@@ -30,7 +30,7 @@ def decision(vin, t_release, t_end, flag_v, key_v, vdd):
 
 
 NAMES = ["t_rel", "t_end", "flag_v", "key_v", "t_rel2", "flag2_v", "key2_v", "q_sum", "cm_release_v", "gm_cm_release_v",
-         "int1_cm_release_v", "vin_applied_mv", "idd_ma", "gm_cm_min_v"]
+         "int1_cm_release_v", "vin_applied_mv", "idd_ma", "gm_low_min_v"]
 
 
 def link_logic(folder):

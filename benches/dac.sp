@@ -8,7 +8,17 @@ vdd vdd 0 {vdd}
 * host bias, bias block, references, bridge drive and column
 .include front.inc
 
-* window as the clock generator makes it at tt, 4.37 to 25.36 ns into the cycle
+* clock generator at this corner, one cycle from 2 ns, loaded as in its own bench
+vclk clk_src 0 dc 0 pulse(0 {vdd} 2n 0.2n 0.2n 24.8n 50n)
+rclk clk_src clk 50
+vrst rst 0 0
+xclocks vdd 0 clk rst ck win_clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
+.include phase_loads.inc
+cck ck 0 15f
+cwin win_clk 0 20f
+
+* The DAC's window repeats the one that the clock generator gave in its first cycle, because
+* a clock generator running for all ten cycles made the run eight times longer.
 vwin win_drv 0 dc 0 pulse(0 {vdd} 4.32n 100p 100p 20.89n 50n)
 rwin win_drv win 500
 
@@ -36,9 +46,22 @@ vdd_dac vdd_dac 0 {vdd}
 xdac vdd_dac 0 ib_dac vgp vgn qup qdn win dac
 
 .control
-save vcmg ib_dac vgp vgn win qup qdn xdac.dump xdac.sn xdac.sp xdac.xs xdac.xt vmp#branch vmn#branch vdd_dac#branch
+save vcmg ib_dac vgp vgn win clk win_clk qup qdn xdac.dump xdac.sn xdac.sp xdac.xs xdac.xt vmp#branch vmn#branch vdd_dac#branch
 * A 0.1 ns step limit moved the charges by 2.5 % at most (cm_charge_fc 0.102 against 0.104 fC at
 * tt, 0.539 at ss both ways) from what the 20 ps print step alone gave, in 13 s instead of 33 s.
+* window of this corner
+tran 0.1n 30n
+let half_supply = vdd_level/2
+meas tran clk_rise when v(clk)=$&half_supply rise=1
+meas tran window_open when v(win_clk)=$&half_supply rise=1
+meas tran window_close when v(win_clk)=$&half_supply fall=1
+let window_delay = window_open - clk_rise - 50p
+let window_width = window_close - window_open
+let window_ns = 1e9*window_width
+print window_ns
+alter @vclk[pulse] = [ 0 0 0 1n 1n 1n 50n ]
+alter @vwin[pulse] = [ 0 $&vdd_level $&window_delay 100p 100p $&window_width 50n ]
+
 tran 20p 500n 0 0.1n
 
 * currents into vgp and vgn from the DAC side
@@ -63,6 +86,13 @@ if abs(cm_down_fc) > cm_charge_fc
   let cm_charge_fc = abs(cm_down_fc)
 end
 print charge_up_fc charge_down_fc mismatch_pct cm_up_fc cm_down_fc cm_charge_fc
+
+* signed common-mode charge of the worse window, for the mismatch statistic
+let cm_worst_fc = cm_up_fc
+if abs(cm_down_fc) > abs(cm_up_fc)
+  let cm_worst_fc = cm_down_fc
+end
+print cm_worst_fc
 
 * currents in the middle of the window
 meas tran idiff_up avg idiff from=112n to=122n

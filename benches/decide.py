@@ -46,7 +46,7 @@ def main():
     floor_body = inline(ROOT / "benches" / "gm_alone.sp", subcircuits(netlist))
     floor = figures(run_deck(floor_body, "gm_floor", folder, header, netlist), ["floor_v"])["floor_v"]
     print(f"gm_floor_v = {floor:.6g}")
-    print(f"gm_headroom_mv = {1000 * (result['gm_cm_min_v'] - floor):.6g}")
+    print(f"gm_headroom_mv = {1000 * (result['gm_low_min_v'] - floor):.6g}")
 
 
 if __name__ == "__main__":

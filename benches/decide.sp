@@ -4,7 +4,7 @@ Key readout: one cell converted by the whole circuit and the decision logic
 .param dev=0
 .param dev2=0
 .param cells=1
-.param cycles_allowed={abs(vin) > 1m ? 80 : 210}
+.param cycles_allowed={abs(vin) > 1m ? 80 : abs(vin) > 0.2m ? 210 : 520}
 .param t_release=725n
 .param t_stop={t_release + cells * (cycles_allowed + 10) * 50n}
 .csparam vdd_level={vdd}
@@ -13,7 +13,8 @@ Key readout: one cell converted by the whole circuit and the decision logic
 * A whole-circuit run at the global reltol of 1e-4 takes 23 s of CPU a cycle, twice the time of 1e-3.
 * A 2 ns step limit in place of 0.5 ns gave the same cycles within one at +-0.25 mV, tt, and
 * saves about 15 % of CPU (doc/failures/decide.rst).
-.option reltol=1e-3
+* KLU gave the same time points and cycles as the default solver for a third less CPU.
+.option reltol=1e-3 klu
 
 * Supply, bias and clock
 vsupply vdd 0 {vdd}
@@ -72,7 +73,10 @@ meas tran gm_cm_release_v find gm_cm at=700n
 meas tran int1_cm_release_v find int1_cm at=700n
 meas tran vin_applied_mv avg bridge_mv from=300n to=700n
 meas tran idd_ma avg supply_ma from=$&t_rel to=$&t_end
-meas tran gm_cm_min_v min gm_cm from=$&t_rel to=$&t_end
+* Each side's cascodes see their own node, and the DAC's edges ride on each side, so the
+* headroom takes the lower of vgp and vgn at every point, not their mean.
+let gm_low = gm_cm - abs(v(xdut.vgp) - v(xdut.vgn)) / 2
+meas tran gm_low_min_v min gm_low from=$&t_rel to=$&t_end
 
 * q summed over the first cycles after release, sampled just before the logic's falling edges
 let q_sum = 0

@@ -47,6 +47,9 @@ irn 0 xdut.sln dc 0
 .tran 0.1n 600n
 .save v(y2p) v(y2n) v(vcm) v(xdut.slp) v(xdut.sln) v(y1p) v(y1n)
 
+* KLU makes the switch-resistance sweep, a gmin-stepped op at every point, three times faster
+.option klu
+
 .control
 run
 let y2 = v(y2p) - v(y2n)

@@ -7,7 +7,7 @@ from simulation import ROOT, BenchError, figures, inline, run_deck, subcircuits
 
 PERIOD = 50e-9
 OFFSET_FIGURES = ["window_ns", "duty", "idac_ua", "gm_ms", "vfs_mv", "vos_mv"]
-LOOP_FIGURES = ["balance_uv", "vq_mv", "dc_gain", "ramp_v_per_us"]
+LOOP_FIGURES = ["balance_uv", "vq_mv", "dc_gain", "ramp_v_per_us", "y1_limit_v"]
 # The loop bench's ramp is for 1 mV past the balance
 RAMP_INPUT = 1e-3
 
@@ -55,6 +55,8 @@ def measure(folder, header, netlist, tag=""):
         raise BenchError("the loop bench found no DC gain within y1's linear range")
     if loop["ramp_v_per_us"] <= 0 or offset["gm_ms"] <= 0:
         raise BenchError("int1 does not ramp up for a positive input")
+    if loop["y1_limit_v"] <= 0:
+        raise BenchError("y1 does not change sign across the balance")
     cs_ratio, cff_ratio = int2_ratios(Path(netlist).read_text())
 
     gm = offset["gm_ms"] * 1e-3
@@ -72,6 +74,7 @@ def measure(folder, header, netlist, tag=""):
         "offset_v": offset["vos_mv"] * 1e-3,
         "noise_white_v": 0.0,
         "flicker_corner_hz": 0.0,
+        "y1_limit_v": loop["y1_limit_v"],
     }
     return parameters, {**offset, **loop}
 
@@ -89,4 +92,5 @@ def printed(parameters):
         "cff_ratio": parameters["cff_ratio"],
         "vq_mv": parameters["vq_up_v"] * 1e3,
         "offset_uv": parameters["offset_v"] * 1e6,
+        "y1_limit_v": parameters["y1_limit_v"],
     }

@@ -1,4 +1,4 @@
-Loop parameters of the model: int1's DC gain and ramp through the Gm cell, and the quantizer thresholds
+Loop parameters of the model: int1's DC gain, ramp and limits through the Gm cell, and the quantizer thresholds
 .param d1=0 d2=0 d3=0 d4=0
 
 vdd vdd 0 {vdd}
@@ -36,6 +36,9 @@ let hi = 0
 let y1_lo = 0
 let y1_hi = 0
 let drive = 0
+let y1_top = 0
+let y1_bottom = 0
+let y1_limit = 0
 
 * balance with int_rst low, servo on
 * An op takes vrst's DC value (released), and the transient's own op its value at time zero (held).
@@ -64,6 +67,20 @@ while tries < 8
   let tries = tries + 1
 end
 
+* y1's limits, 20 mV either side of the balance
+let drive = balance + 20e-3
+alter vstim dc = $&drive
+op
+let y1_top = v(y1p) - v(y1n)
+let drive = balance - 20e-3
+alter vstim dc = $&drive
+op
+let y1_bottom = v(y1p) - v(y1n)
+let y1_limit = y1_top
+if -y1_bottom < y1_limit
+  let y1_limit = -y1_bottom
+end
+
 * ramp of y1 for 1 mV past the balance, from the release of int_rst
 let drive = balance + 1e-3
 alter vstim dc = $&drive
@@ -80,5 +97,8 @@ echo "balance_uv = $&balance_uv"
 echo "vq_mv = $&vq_mv"
 echo "dc_gain = $&gain"
 echo "ramp_v_per_us = $&ramp_v_per_us"
+echo "y1_top_v = $&y1_top"
+echo "y1_bottom_v = $&y1_bottom"
+echo "y1_limit_v = $&y1_limit"
 .endc
 .end

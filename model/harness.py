@@ -14,7 +14,7 @@ CELLS = 16
 
 # Names of the parameter file, in SI units
 PARAMETERS = ("period_s", "gm_s", "cint_f", "dc_gain", "idac_a", "window_s", "cs_ratio", "cff_ratio",
-              "vq_up_v", "vq_dn_v", "offset_v", "noise_white_v", "flicker_corner_hz")
+              "vq_up_v", "vq_dn_v", "offset_v", "noise_white_v", "flicker_corner_hz", "y1_limit_v")
 
 
 class HarnessError(RuntimeError):

@@ -29,6 +29,7 @@ module keyread_analog (
     real offset_v;
     real noise_white_v;
     real flicker_corner_hz;
+    real y1_limit_v;
     bit params_loaded = 1'b0;
     string params_error = "";
 
@@ -123,6 +124,13 @@ module keyread_analog (
         return v;
     endfunction
 
+    // int1's output stage limits y1, and Cint then holds no more charge
+    function automatic real clipped(real value);
+        if (value > y1_limit_v) return y1_limit_v;
+        if (value < -y1_limit_v) return -y1_limit_v;
+        return value;
+    endfunction
+
     function automatic int selected_cell();
         int count = 0;
         int index = 0;
@@ -155,7 +163,7 @@ module keyread_analog (
 
             // Second half of the last cycle: Gm, then phi2 moves the sample into int2.
             // After the release every state is zero, so this is the half cycle since the release.
-            y1 = leak_half * y1 + k_half * input_v();
+            y1 = clipped(leak_half * y1 + k_half * input_v());
             state2 = state2 + cs_ratio * sample;
 
             // Comparators
@@ -163,7 +171,7 @@ module keyread_analog (
             q = y2 > vq_up_v ? 1 : (y2 < vq_dn_v ? -1 : 0);
 
             // First half of this cycle: Gm and the DAC window, then int2 samples y1 at the falling edge
-            y1 = leak_half * y1 + k_half * input_v() - q * k_dac;
+            y1 = clipped(leak_half * y1 + k_half * input_v() - q * k_dac);
             sample = y1;
         end
         q_up <= q > 0;

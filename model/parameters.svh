@@ -81,9 +81,10 @@ endtask
 // version of the model is refused instead of running with stale values.
 
 task automatic load_params(input string path, output bit ok);
-    string names [13] = '{"period_s", "gm_s", "cint_f", "dc_gain", "idac_a", "window_s", "cs_ratio",
-                          "cff_ratio", "vq_up_v", "vq_dn_v", "offset_v", "noise_white_v", "flicker_corner_hz"};
-    bit [12:0] seen = '0;
+    string names [14] = '{"period_s", "gm_s", "cint_f", "dc_gain", "idac_a", "window_s", "cs_ratio",
+                          "cff_ratio", "vq_up_v", "vq_dn_v", "offset_v", "noise_white_v", "flicker_corner_hz",
+                          "y1_limit_v"};
+    bit [13:0] seen = '0;
     string line;
     string name;
     string token;
@@ -118,7 +119,7 @@ task automatic load_params(input string path, output bit ok);
         end
 
         found = -1;
-        for (int index = 0; index < 13; index++) if (names[index] == name) found = index;
+        for (int index = 0; index < 14; index++) if (names[index] == name) found = index;
         if (found < 0 || seen[found]) begin
             params_error = $sformatf("%s:%0d: %s parameter '%s'", path, line_number, found < 0 ? "unknown" : "repeated", name);
             $fclose(file);
@@ -139,19 +140,20 @@ task automatic load_params(input string path, output bit ok);
             9: vq_dn_v = value;
             10: offset_v = value;
             11: noise_white_v = value;
-            default: flicker_corner_hz = value;
+            12: flicker_corner_hz = value;
+            default: y1_limit_v = value;
         endcase
     end
     $fclose(file);
 
-    for (int index = 0; index < 13; index++) begin
+    for (int index = 0; index < 14; index++) begin
         if (!seen[index]) begin
             params_error = $sformatf("%s: parameter '%s' is missing", path, names[index]);
             return;
         end
     end
-    if (period_s <= 0.0 || gm_s <= 0.0 || cint_f <= 0.0 || dc_gain <= 0.0 || noise_white_v < 0.0 || flicker_corner_hz < 0.0) begin
-        params_error = $sformatf("%s: period_s, gm_s, cint_f and dc_gain must be positive, the noise figures not negative", path);
+    if (period_s <= 0.0 || gm_s <= 0.0 || cint_f <= 0.0 || dc_gain <= 0.0 || y1_limit_v <= 0.0 || noise_white_v < 0.0 || flicker_corner_hz < 0.0) begin
+        params_error = $sformatf("%s: period_s, gm_s, cint_f, dc_gain and y1_limit_v must be positive, the noise figures not negative", path);
         return;
     end
 
