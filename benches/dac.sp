@@ -1,5 +1,5 @@
 DAC charge per window, +1 and -1 match, common-mode charge, dump level and kick
-* cycle 0 idle, 1 to 3 q = +1, 4 to 6 q = -1, 7 to 9 q = 0
+* cycle 0 idle, 1 and 2 q = +1, 3 and 4 q = -1, 5 and 6 q = 0
 
 vdd vdd 0 {vdd}
 .param d1=0 d2=0 d3=0 d4=0
@@ -23,9 +23,9 @@ vwin win_drv 0 dc 0 pulse(0 {vdd} 4.32n 100p 100p 20.89n 50n)
 rwin win_drv win 500
 
 * quantizer outputs, changing 1 ns after the cycle starts
-vqup qup_drv 0 dc 0 pwl(0 0 50.95n 0 51.05n {vdd} 200.95n {vdd} 201.05n 0)
+vqup qup_drv 0 dc 0 pwl(0 0 50.95n 0 51.05n {vdd} 150.95n {vdd} 151.05n 0)
 rqup qup_drv qup 500
-vqdn qdn_drv 0 dc 0 pwl(0 0 200.95n 0 201.05n {vdd} 350.95n {vdd} 351.05n 0)
+vqdn qdn_drv 0 dc 0 pwl(0 0 150.95n 0 151.05n {vdd} 250.95n {vdd} 251.05n 0)
 rqdn qdn_drv qdn 500
 
 * int1 virtual grounds at vcmg through 2 kOhm, about what int1 shows during the window edges
@@ -62,7 +62,7 @@ print window_ns
 alter @vclk[pulse] = [ 0 0 0 1n 1n 1n 50n ]
 alter @vwin[pulse] = [ 0 $&vdd_level $&window_delay 100p 100p $&window_width 50n ]
 
-tran 20p 500n 0 0.1n
+tran 20p 350n 0 0.1n
 
 * currents into vgp and vgn from the DAC side
 let ip = -i(vmp)
@@ -70,12 +70,12 @@ let in = -i(vmn)
 let idiff = ip - in
 let icm = ip + in
 
-* charge per cycle: +1 in cycle 2, -1 in cycle 5
+* charge per cycle: +1 in cycle 2, -1 in cycle 4
 * +1 moves charge from vgn to vgp and -1 the other way, so both charges are positive.
 meas tran q_up integ idiff from=100n to=150n
-meas tran q_down integ idiff from=250n to=300n
+meas tran q_down integ idiff from=200n to=250n
 meas tran cm_up integ icm from=100n to=150n
-meas tran cm_down integ icm from=250n to=300n
+meas tran cm_down integ icm from=200n to=250n
 let charge_up_fc = 1e15*q_up
 let charge_down_fc = -1e15*q_down
 let mismatch_pct = 100*(charge_up_fc - charge_down_fc)/(charge_up_fc + charge_down_fc)
@@ -87,23 +87,16 @@ if abs(cm_down_fc) > cm_charge_fc
 end
 print charge_up_fc charge_down_fc mismatch_pct cm_up_fc cm_down_fc cm_charge_fc
 
-* signed common-mode charge of the worse window, for the mismatch statistic
-let cm_worst_fc = cm_up_fc
-if abs(cm_down_fc) > abs(cm_up_fc)
-  let cm_worst_fc = cm_down_fc
-end
-print cm_worst_fc
-
 * currents in the middle of the window
 meas tran idiff_up avg idiff from=112n to=122n
-meas tran idiff_down avg idiff from=262n to=272n
+meas tran idiff_down avg idiff from=212n to=222n
 let i_up_ua = 1e6*idiff_up
 let i_down_ua = -1e6*idiff_down
 print i_up_ua i_down_ua
 
-* charge while q = 0: each side in cycle 8, the larger one counts
-meas tran kick_p integ ip from=400n to=450n
-meas tran kick_n integ in from=400n to=450n
+* charge while q = 0: each side in cycle 6, the larger one counts
+meas tran kick_p integ ip from=300n to=350n
+meas tran kick_n integ in from=300n to=350n
 let kick = abs(kick_p)
 if abs(kick_n) > kick
   let kick = abs(kick_n)
@@ -112,9 +105,9 @@ let kick_fc = 1e15*kick
 print kick_fc
 
 * dump level against vcmg: idle window with q = 0, and in a +1 window where it carries nothing
-meas tran dump_v avg v(xdac.dump) from=412n to=422n
+meas tran dump_v avg v(xdac.dump) from=312n to=322n
 meas tran dump_busy_v avg v(xdac.dump) from=112n to=122n
-meas tran vcmg_v avg v(vcmg) from=412n to=422n
+meas tran vcmg_v avg v(vcmg) from=312n to=322n
 let dump_offset_mv = 1e3*(dump_v - vcmg_v)
 let dump_busy_offset_mv = 1e3*(dump_busy_v - vcmg_v)
 print dump_v dump_busy_v vcmg_v dump_offset_mv dump_busy_offset_mv
@@ -122,7 +115,7 @@ print dump_v dump_busy_v vcmg_v dump_offset_mv dump_busy_offset_mv
 * operating points in a +1 window
 meas tran sink_drain_v avg v(xdac.xs) from=112n to=122n
 meas tran source_drain_v avg v(xdac.xt) from=112n to=122n
-meas tran idd_a avg i(vdd_dac) from=100n to=500n
+meas tran idd_a avg i(vdd_dac) from=100n to=350n
 let idd_ua = -1e6*idd_a
 let ib_pin_v = v(ib_dac)[0]
 print ib_pin_v sink_drain_v source_drain_v idd_ua

@@ -148,6 +148,14 @@ let gm_ms = 1e3 * gm
 let idac_ua = 1e6 * (dac_diff[2] - dac_diff[1])/2
 let icm_up_na = 1e9 * dac_common[1]
 let icm_down_na = 1e9 * dac_common[2]
+
+* The DAC's sinks and sources are matched only by their draw, so its common-mode charge a window
+* is the worse state's common-mode current times this corner's window.
+let cm_worst = dac_common[1]
+if abs(dac_common[2]) > abs(dac_common[1])
+  let cm_worst = dac_common[2]
+end
+let dac_cm_charge_fc = 1e15 * cm_worst * $window_width
 let balance_up_mv = 1e3 * balance[1]
 let balance_down_mv = 1e3 * balance[2]
 
@@ -159,6 +167,7 @@ echo "balance_down_mv = $&balance_down_mv"
 echo "idac_ua = $&idac_ua"
 echo "icm_up_na = $&icm_up_na"
 echo "icm_down_na = $&icm_down_na"
+echo "dac_cm_charge_fc = $&dac_cm_charge_fc"
 echo "gm_ms = $&gm_ms"
 echo "vfs_mv = $&vfs"
 echo "vos_gm_int1_mv = $&vos_gm_int1"
