@@ -162,8 +162,9 @@ foreach row {0 1} {
     riser -1 [expr {$y - 7}]
     riser 1 [expr {$y + 7}]
 }
+# vp and vn leave side by side on the left edge
 hbar m2 -106 84 $vp_track 0.5
-hbar m2 -84 106 $vn_track 0.5
+hbar m2 -106 84 $vn_track 0.5
 
 # dp and dn leave the middle of the array with equal lengths
 vbar m3 -1 -19.8 36.74 0.6
@@ -347,7 +348,11 @@ for {set i 0} {$i < 14} {incr i} {
     }
 }
 hbar m2 -57 39.5 -71.0 0.5
-hbar m2 -12.9 57 -69.5 0.5
+hbar m2 -12.9 9.3 -69.5 0.5
+
+# cmg down to the bottom edge beside cmc, so that the join above is a short strap
+riser 9 -69.5
+vbar m3 9 -92.5 -69.2 0.6
 
 # Bias mirror from ib, CMFB load diodes
 set yf -81.5
@@ -388,11 +393,11 @@ pin vss metal1 0 -90.75
 pin ib metal2 -56.5 -71.0
 pin vcmg metal3 2 -92.2
 pin vp metal2 -105.5 $vp_track
-pin vn metal2 105.5 $vn_track
+pin vn metal2 -105.5 $vn_track
 pin vgp metal3 -14 -33.0
 pin vgn metal3 14 -33.0
 pin cmc metal3 7 -92.2
-pin cmg metal2 56.5 -69.5
+pin cmg metal3 9 -92.2
 
 # Inner nets that the benches probe
 pin sp metal3 -16.5 -50.0
