@@ -111,12 +111,14 @@ cellname rename (UNNAMED) int1
 set portnum 0
 
 # Floorplan: NMOS rows at the bottom, the PMOS row between the Miller
-# capacitors, and the input pair beside the Cint array at the top. Everything
-# but the pair and the Cint array is mirrored about xmid.
+# capacitors, the Cint array on top with the input pair and the reset switches
+# in a column on the centre line. Every p-side net on the left is the mirror
+# of its n-side net on the right, about xmid.
+set xmid 51.6
+proc mx {x} { global xmid; expr {2 * $xmid - $x} }
 set yA 6.0
 set yB 22.0
 set yC 43.0
-set xmid 51.6
 
 # NMOS bias, loads and CMFB mirrors, one unit is two fingers of w = 4
 # units: dummy nb nm lp ln lcp lcn dx dy lcn lcp ln lp nm nb dummy
@@ -126,37 +128,42 @@ mos nrow $xmid $yA nfet_01v8 4 2 32
 # units: qp qn qp qn qp qn t t pb cmt t t qn qp qn qp qn qp
 mos prow $xmid $yB pfet_01v8 10 1 36
 
-# second stage, units p n n p
-mos stage2 9.6 $yA nfet_01v8 5 0.3 8
+# second stage, one half a side
+mos m2p 10.9 $yA nfet_01v8 5 0.3 4
+mos m2n [mx 10.9] $yA nfet_01v8 5 0.3 4
 
-# CMFB sensing pairs in their own well on cmt, units sa1 sa2 sb2 sb1
-mos sense 96.8 $yA pfet_01v8_lvt 2 1 8 viagr 50
+# CMFB sensing pairs, one half a side, each in its own well on cmt
+# units: sa1 sa2 on the left, sb2 sb1 on the right
+mos sensep 4.7 $yA pfet_01v8_lvt 2 1 4 viagr 50
+mos sensen [mx 4.7] $yA pfet_01v8_lvt 2 1 4 viagl 50
 
 # input pair in its well on tail, dummy A B B A dummy
-mos pair 14.0 $yC pfet_01v8_lvt 10 0.5 10 botc 1 viagb 0 viagr 100
+set yP 40.5
+mos pair $xmid $yP pfet_01v8_lvt 10 0.5 10 botc 1 viagb 0 viagl 100 viagr 100
 
-# reset switches, turned so that the gate faces outward
-set xrg 4.8
-set xry 102.0
-place xrg 270 $xrg $yC nfet_01v8_lvt w 4 l 0.15 nf 1 guard 1 topc 1 botc 0
-place xry 90 $xry $yC nfet_01v8_lvt w 4 l 0.15 nf 1 guard 1 topc 1 botc 0
+# reset switches above the pair, gate pads facing each other
+set yG 49.8
+set yR 55.9
+place xrg 0 $xmid $yG nfet_01v8_lvt w 4 l 0.15 nf 1 guard 1 topc 1 botc 0
+place xry v $xmid $yR nfet_01v8_lvt w 4 l 0.15 nf 1 guard 1 topc 1 botc 0
 
 # nulling resistors
 set xrzp 24.5
-set xrzn [expr {2 * $xmid - $xrzp}]
+set xrzn [mx $xrzp]
 place xrzp 0 $xrzp $yB res_high_po_0p35 l 2
 place xrzn 0 $xrzn $yB res_high_po_0p35 l 2
 
 # Miller capacitors, bottom plate contacts toward the middle
 set xccp 11.2
-set xccn [expr {2 * $xmid - $xccp}]
+set xccn [mx $xccp]
 place xccp 0 $xccp $yB cap_mim_m3_1 w 14 l 14
 place xccn h $xccn $yB cap_mim_m3_1 w 14 l 14
 
-# Cint units P N N P, the right half mirrored
-foreach i {0 1 2 3} name {xcip1 xcin1 xcin2 xcip2} orient {0 0 h h} {
-    set xcap($i) [expr {32.7 + 19.0 * $i}]
-    place $name $orient $xcap($i) $yC cap_mim_m3_1 w 15.56 l 15.56
+# Cint units P P on the left and N N on the right. A Cint mismatch only scales
+# the integrator, so the array is split by side to keep vgp and vgn mirrored.
+foreach name {xcip1 xcip2 xcin2 xcin1} x [list [expr {$xmid - 34.5}] [expr {$xmid - 15.5}] [expr {$xmid + 15.5}] [expr {$xmid + 34.5}]] orient {0 0 h h} {
+    set xcap($name) $x
+    place $name $orient $x $yC cap_mim_m3_1 w 15.56 l 15.56
 }
 
 # NMOS row
@@ -167,94 +174,121 @@ foreach k {1 3 15 17 29 31} { diode $n $k }
 set yo1p [expr {[get $n bottom] + 0.65}]
 set ypb [expr {[get $n bottom] + 2.0}]
 set yo1n [expr {[get $n top] - 0.65}]
-track $n $yo1p {7 11 21 25} 22.2 [col $n 26]
-track $n $yo1n {9 13 19 23} 21.1 81.4
+track $n $yo1p {7 11 21 25} [col $n 7] [col $n 25]
+track $n $yo1n {9 13 19 23} [col $n 7] [col $n 25]
 track $n $ypb {5 27} [col $n 4] [col $n 28]
-foreach i {7 24} { riser $n $i 9.4 }
-hwire m2 9.4 [fin $n 7] [fin $n 24]
-foreach i {12 19} { riser $n $i 10.2 }
-hwire m2 10.2 [fin $n 12] 89.6
-riser $n 16 11.0
-hwire m2 11.0 [fin $n 16] 90.6
-rect m1 12.3 2.76 14.8 3.48
 
-# PMOS row
+# Channel between the NMOS and PMOS rows
+set yib 9.4
+set ycmx 10.2
+set ycmy 11.0
+set ycmt 11.8
+set yvcm 12.6
+set yo1 13.4
+set xo1 1.6
+foreach i {7 24} { riser $n $i $yib }
+hwire m2 $yib [fin $n 7] [fin $n 24]
+foreach i {12 19} { riser $n $i $ycmx }
+riser $n 16 $ycmy
+
+# PMOS row: op and on tracks straddle the middle of the fingers
 set p prow
 sources $p
 gates $p 0 35
 diode $p 17
-set yop [expr {[get $p bottom] + 1.2}]
-set yon [expr {[get $p bottom] + 3.7}]
-set ytail [expr {[get $p bottom] + 6.2}]
-set ycmt [expr {[get $p bottom] + 8.7}]
-track $p $yop {1 5 9 27 31 35} 18.8 [col $p 36]
-track $p $yon {3 7 11 25 29 33} 26.5 85.0
-track $p $ytail {13 15 21 23} 20.0 [col $p 24]
-track $p $ycmt {19} [col $p 18] 76.7
+set ytail [expr {[get $p bottom] + 1.2}]
+set yop [expr {$yB - 0.6}]
+set yon [expr {$yB + 0.6}]
+set ycmtp [expr {[get $p bottom] + 8.7}]
+set xopcap 18.8
+track $p $yop {1 5 9 27 31 35} $xopcap [col $p 35]
+track $p $yon {3 7 11 25 29 33} [col $p 1] [mx $xopcap]
+via2 $xopcap $yop
+via2 [mx $xopcap] $yon
+track $p $ytail {13 15 21 23} [col $p 13] [col $p 23]
 
-# pb, from the nm drains up to the gate pads
-set xpb [fin $p 16]
+# pb, from the nm drains up to the gate pads; cmt, from its unit down to the channel
+set xpb [expr {$xmid - 2.6}]
 set ypbtop [expr {[get $p pad] + 0.6}]
 via1 $xpb [get $p pad]
 vwire m2 $xpb [get $p pad] $ypbtop
 trunk $xpb $ypb $ypbtop [list $ypb $ypbtop]
+set xcmt [mx $xpb]
+track $p $ycmtp {19} [col $p 18] $xcmt
+trunk $xcmt $ycmt $ycmtp [list $ycmt $ycmtp]
 
-# second stage
-set s stage2
-sources $s
-foreach {i j} {0 1 2 5 6 7} { gates $s $i $j }
-set ys2op [expr {[get $s bottom] + 1.0}]
-set ys2on [expr {[get $s top] - 1.5}]
-track $s $ys2op {1 7} 5.4 [col $s 8]
-track $s $ys2on {3 5} [col $s 0] 13.4
-foreach i {0 7} { riser $s $i 10.2 }
-hwire m2 10.2 [fin $s 0] 22.6
-riser $s 4 11.0
-hwire m2 11.0 [fin $s 4] 21.5
+# Mirrored halves: second stage, sensing pair and Miller path.
+# side is -1 on the left (p nets) and 1 on the right (n nets).
+foreach side {-1 1} s2 {m2p m2n} c {sensep sensen} {
+    set outer [expr {$side < 0 ? 0 : 3}]
+    set inner [expr {3 - $outer}]
 
-# op, into the Ccp bottom plate
-trunk 5.6 $ys2op 16.0 $ys2op
-via2 18.8 $yop
+    # second stage: drains to the Miller capacitor's bottom plate, gates to o1
+    sources $s2
+    gates $s2 0 3
+    set yd [expr {[get $s2 bottom] + 1.0}]
+    track $s2 $yd {1 3} [col $s2 0] [col $s2 4]
+    set x2 [get $s2 x]
+    trunk $x2 $yd [expr {$yB - 7.0}] $yd
+    riser $s2 $outer $yo1
 
-# on, round the NMOS row to the PMOS row and the Ccn bottom plate
-trunk 13.4 $ys2on 11.8 [list $ys2on 11.8]
-hwire m2 11.8 13.4 26.5
-trunk 26.5 11.8 $yon [list 11.8 $yon]
-via2 85.0 $yon
+    # ring to the NMOS row's ring
+    rect m1 [expr {$x2 - $side * 1.05}] 2.76 [expr {$xmid + $side * ([get $n ringx] - 0.4)}] 3.48
 
-# sensing pairs
-set c sense
-sources $c
-foreach {i j} {0 1 2 5 6 7} { gates $c $i $j }
-set ycmx [expr {[get $c bottom] + 0.5}]
-set ycmy [expr {[get $c top] - 0.5}]
-track $c $ycmx {1 7} 89.4 [col $c 7]
-track $c $ycmy {3 5} 90.4 [col $c 5]
-trunk 89.4 $ycmx 10.2 [list $ycmx 10.2]
-trunk 90.4 $ycmy 11.0 [list $ycmy 11.0]
+    # sensing pair: outer unit senses y1, inner unit vcm
+    sources $c
+    gates $c [expr {min($outer, $outer - $side)}] [expr {max($outer, $outer - $side)}]
+    gates $c [expr {min($inner, $inner + $side)}] [expr {max($inner, $inner + $side)}]
+    set ycx [expr {[get $c bottom] + 0.5}]
+    set ycy [expr {[get $c top] - 0.5}]
+    set kx [expr {$side < 0 ? 1 : 3}]
+    set ky [expr {4 - $kx}]
+    track $c $ycx $kx [expr {[col $c $kx] - 0.3}] [expr {[col $c $kx] + 0.3}]
+    track $c $ycy $ky [expr {[col $c $ky] - 0.3}] [expr {[col $c $ky] + 0.3}]
+    trunk [col $c $kx] $ycx $ycmx [list $ycx $ycmx]
+    trunk [col $c $ky] $ycy $ycmy [list $ycy $ycmy]
+    riser $c $inner $yvcm
 
-# cmt, from the PMOS row to the ring of the sensing well
-set xcmt [expr {[get $c x] + [get $c ringx]}]
-trunk 76.7 11.8 $ycmt [list 11.8 $ycmt]
-hwire m2 11.8 76.7 $xcmt
-vwire m2 $xcmt $yA 11.8
-via1 $xcmt $yA
+    # sensing well and sources to cmt
+    set xring [expr {[get $c x] - $side * [get $c ringx]}]
+    set xup [expr {$xring - $side * 0.55}]
+    via1 $xring $yA
+    hwire m2 $yA $xring $xup
+    trunk $xup $yA $ycmt [list $yA $ycmt]
 
-# y1 to the sensing gates
-riser $c 0 12.6
-riser $c 7 13.4
-hwire m2 12.6 [fin $c 0] 106.0
-hwire m2 13.4 [fin $c 7] 107.2
+    # o1 to the nulling resistor
+    set xrz [expr {$side < 0 ? $xrzp : $xrzn}]
+    vwire m2 $xrz $yo1 [expr {$yB - 2.5}]
+    via1 $xrz [expr {$yB - 2.5}]
 
-# input pair, o1p and o1n tracks mirrored about the tail track
+    # z, from the resistor's top over to the Miller capacitor's top plate
+    set xcc [expr {$side < 0 ? $xccp : $xccn}]
+    via1 $xrz [expr {$yB + 2.5}]
+    vwire m2 $xrz [expr {$yB + 2.5}] [expr {$yB + 3.2}]
+    trunk $xrz [expr {$yB + 3.2}] 30.3 [expr {$yB + 3.2}]
+    via3 $xrz 30.3
+    rect m4 [expr {$xcc + $side * 1.73}] 27.0 [expr {$xcc - $side * 0.27}] 30.6
+    hwire m4 30.3 [expr {$xcc + $side * 1.73}] [expr {$xrz - $side * 0.2}] 0.6
+}
+
+# Channel tracks, each the same length on both sides of the centre line
+hwire m2 $ycmx [col sensep 1] [col sensen 3]
+hwire m2 $ycmy [col sensep 3] [col sensen 1]
+hwire m2 $ycmt [expr {[get sensep x] + [get sensep ringx] + 0.55}] [expr {[get sensen x] - [get sensen ringx] - 0.55}]
+hwire m2 $yvcm [fin sensep 3] [fin sensen 0]
+hwire m2 $yo1 [fin m2p 0] [expr {$xmid - $xo1}]
+hwire m2 $yo1 [expr {$xmid + $xo1}] [fin m2n 3]
+
+# input pair: tail track across the middle, o1p below and o1n above
 set a pair
-set ytailp $yC
-set yo1pp [expr {$yC - 2.5}]
-set yo1np [expr {$yC + 2.5}]
-track $a $ytailp {0 1 3 5 7 9 10} [col $a 0] 20.0
-via1 [expr {[get $a x] + [get $a ringx]}] $ytailp
-track $a $yo1pp {4 6} [col $a 4] 22.4
-track $a $yo1np {2 8} [col $a 2] 21.3
+set yo1pp [expr {$yP - 2.5}]
+set yo1np [expr {$yP + 2.5}]
+set xringa [get $a ringx]
+track $a $yP {0 1 3 5 7 9 10} [expr {$xmid - $xringa}] [expr {$xmid + $xringa}]
+via1 [expr {$xmid - $xringa}] $yP
+via1 [expr {$xmid + $xringa}] $yP
+track $a $yo1pp {4 6} [col $a 2] [col $a 8]
+track $a $yo1np {2 8} [col $a 2] [col $a 8]
 
 # dummy gates to the tail
 foreach {i k} {0 0 9 10} {
@@ -262,106 +296,100 @@ foreach {i k} {0 0 9 10} {
     hwire m1 [get $a pad] [col $a $k] [fin $a $i] 0.23
 }
 
-# vgp on the top pads of A, vgn on the bottom pads of B
-gates $a 1 2
-gates $a 7 8
-gates $a 3 6 padb
-foreach i {1 2 7 8} { via1 [fin $a $i] [get $a pad] }
-hwire m2 [get $a pad] [expr {$xrg + 0.67}] [fin $a 8]
-via1 [get $a x] [get $a padb]
-hwire m2 [get $a padb] [expr {$xrg - 0.93}] [get $a x]
+# o1p, tail and o1n leave the pair on the centre line; both o1 trunks run
+# the same length, down to the NMOS row
+trunk [expr {$xmid - $xo1}] $yo1p $yo1np [list $yo1p $yo1 $yo1pp]
+trunk $xmid $ytail $yP [list $ytail $yP]
+trunk [expr {$xmid + $xo1}] $yo1p $yo1np [list $yo1n $yo1 $yo1np]
 
-# tail, o1n and o1p down past the Miller capacitor
-set yrz [expr {$yB - 2.5}]
-trunk 20.0 $ytail $ytailp [list $ytail $ytailp]
-trunk 21.3 $yo1n $yo1np [list $yo1n 11.0 $yo1np]
-trunk 22.4 $yo1p $yo1pp [list $yo1p 10.2 $yrz $yo1pp]
+# vgp on the bottom pads of A, vgn on the top pads of B, each strap from
+# its own side's riser across the pair. The bottom strap sees more of the
+# tail ring and the substrate, so the vgn strap runs 2.5 um further to match.
+set xvgp [expr {$xmid - 5.75}]
+set xvgn [mx $xvgp]
+gates $a 1 2 padb
+gates $a 7 8 padb
+gates $a 3 6
+foreach i {1 8} { via1 [fin $a $i] [get $a padb] }
+foreach i {3 6} { via1 [fin $a $i] [get $a pad] }
+hwire m2 [get $a padb] $xvgp [fin $a 8]
+hwire m2 [get $a pad] [expr {[fin $a 1] - 2.5}] $xvgn
 
-# o1p to rzp, zp to the top plate of Ccp
-hwire m2 $yrz 22.4 $xrzp
-via1 $xrzp $yrz
-via1 $xrzp [expr {$yB + 2.5}]
-vwire m2 $xrzp [expr {$yB + 2.5}] [expr {$yB + 3.2}]
-trunk $xrzp [expr {$yB + 3.2}] 30.3 [expr {$yB + 3.2}]
-via3 $xrzp 30.3
-rect m4 [expr {$xccp - 1.73}] 27.0 [expr {$xccp + 0.27}] 30.6
-hwire m4 30.3 [expr {$xccp - 1.73}] [expr {$xrzp + 0.2}] 0.6
-
-# o1n to rzn, zn to the top plate of Ccn
-trunk 81.2 $yo1n $yrz [list $yo1n $yrz]
-hwire m2 $yrz $xrzn 81.2
-via1 $xrzn $yrz
-via1 $xrzn [expr {$yB + 2.5}]
-vwire m2 $xrzn [expr {$yB + 2.5}] [expr {$yB + 3.2}]
-trunk $xrzn [expr {$yB + 3.2}] 30.3 [expr {$yB + 3.2}]
-via3 $xrzn 30.3
-rect m4 [expr {$xccn - 0.27}] 27.0 [expr {$xccn + 1.73}] 30.6
-hwire m4 30.3 [expr {$xrzn - 0.2}] [expr {$xccn + 1.73}] 0.6
-
-# Cint plates, vgp and y1n above the array, vgn and y1p below
-set top [expr {$yC + 8.8}]
-set bottom [expr {$yC - 8.8}]
-set y1nbar [expr {$yC + 10.3}]
-set y1pbar [expr {$yC - 10.3}]
-foreach i {0 1 2 3} {
-    set xplate [expr {$xcap($i) + ($i < 2 ? -0.73 : 0.73)}]
-    if {$i == 0 || $i == 3} {
-        rect m4 [expr {$xplate - 1}] [expr {$yC + 7.0}] [expr {$xplate + 1}] $top
-        rect m3 [expr {$xplate - 1}] [expr {$yC - 7.9}] [expr {$xplate + 1}] $y1pbar
-    } else {
-        rect m4 [expr {$xplate - 1}] [expr {$yC - 7.0}] [expr {$xplate + 1}] $bottom
-        rect m3 [expr {$xplate - 1}] [expr {$yC + 7.9}] [expr {$xplate + 1}] $y1nbar
-    }
+# Cint plates: vgp and vgn on metal4 below the array, y1p and y1n on metal3 above
+set yvg 33.4
+set yy1 $yR
+foreach name {xcip1 xcip2 xcin2 xcin1} {
+    set side [expr {[string match xcip* $name] ? -1 : 1}]
+    set xplate [expr {$xcap($name) + $side * 0.73}]
+    rect m4 [expr {$xplate - 1}] $yvg [expr {$xplate + 1}] [expr {$yC - 7.0}]
+    rect m3 [expr {$xplate - 1}] [expr {$yC + 7.9}] [expr {$xplate + 1}] $yy1
 }
-hwire m4 $top [get $a x] [expr {$xcap(3) + 1.73}] 0.6
-hwire m4 $bottom [get $a x] [expr {$xcap(2) + 1.73}] 0.6
-hwire m3 $y1nbar [expr {$xcap(1) - 1.73}] 107.4 0.6
-hwire m3 $y1pbar [expr {$xcap(0) - 1.73}] 106.2 0.6
+foreach side {-1 1} xv [list $xvgp $xvgn] {
+    set xfar [expr {$xmid + $side * 36.23}]
+    hwire m4 $yvg $xfar $xv 0.6
+    via3 $xv $yvg
+    trunk $xv $yvg [expr {$yG - 0.4}] [list [expr {$side < 0 ? [get $a padb] : [get $a pad]}] [expr {$yG - 0.4}]]
+    hwire m2 [expr {$yG - 0.4}] $xv [expr {$xmid + $side * 0.22}]
+    via1 [expr {$xmid + $side * 0.22}] [expr {$yG - 0.4}] v
+}
 
-# vgp and vgn from the plates down to the pair
-vwire m2 [get $a x] [get $a pad] [expr {$top - 0.8}]
-trunk [get $a x] [expr {$top - 0.8}] $top [expr {$top - 0.8}]
-via3 [get $a x] $top
-vwire m2 [get $a x] [expr {$bottom + 0.8}] [get $a padb]
-trunk [get $a x] $bottom [expr {$bottom + 0.8}] [expr {$bottom + 0.8}]
-via3 [get $a x] $bottom
+# y1 from the array to xry and down the outer edge to the sensing gate
+set xedge 0.5
+foreach side {-1 1} c {sensep sensen} {
+    set xe [expr {$side < 0 ? $xedge : [mx $xedge]}]
+    set xin [expr {$xmid + $side * 1.0}]
+    hwire m3 $yy1 $xe $xin 0.6
+    via2 $xin $yy1
+    hwire m2 $yy1 $xin [expr {$xmid + $side * 0.22}]
+    via1 [expr {$xmid + $side * 0.22}] $yy1 v
+    via3 $xe $yy1
+    set ysg [expr {[get $c pad] + 0.9}]
+    vwire m4 $xe $ysg $yy1 0.6
+    via3 $xe $ysg
+    via2 $xe $ysg
+    rect m3 [expr {$xe - 0.3}] [expr {$ysg - 0.25}] [expr {$xe + 0.3}] [expr {$ysg + 0.25}]
+    set kg [expr {$side < 0 ? 0 : 3}]
+    hwire m2 $ysg $xe [fin $c $kg]
+    riser $c $kg $ysg
+}
 
-# xrg, drain and source strips at y +-0.22, gate pad on the left
-set yrst 55.0
-via1 [expr {$xrg - 0.8}] [expr {$yC - 0.22}]
-via1 [expr {$xrg + 0.8}] [expr {$yC + 0.22}]
-vwire m2 [expr {$xrg - 0.8}] [get $a padb] [expr {$yC - 0.22}]
-vwire m2 [expr {$xrg + 0.8}] [expr {$yC + 0.22}] [get $a pad]
-via1 [expr {$xrg - 2.12}] $yC v
-vwire m2 [expr {$xrg - 2.12}] $yC $yrst
-hwire m2 $yrst [expr {$xrg - 2.12}] [expr {$xry + 2.12}]
+# rst: the two gate pads joined on the centre line, out to both sides and up
+set yrg [expr {($yG + 2.12 + $yR - 2.12) / 2.0}]
+vwire m1 $xmid [expr {$yG + 2.0}] [expr {$yR - 2.0}] 0.29
+hwire m1 $yrg [expr {$xmid - 3.0}] [expr {$xmid + 3.0}] 0.23
+set yrst [expr {$yR + 3.6}]
+foreach side {-1 1} {
+    set xr [expr {$xmid + $side * 3.0}]
+    via1 $xr $yrg
+    vwire m2 $xr $yrg $yrst
+}
+hwire m2 $yrst [expr {$xmid - 3.0}] [expr {$xmid + 3.0}]
 
-# xry, gate pad on the right
-via1 [expr {$xry - 0.8}] [expr {$yC - 0.22}]
-via1 [expr {$xry + 0.8}] [expr {$yC + 0.22}]
-vwire m2 [expr {$xry - 0.8}] $y1pbar [expr {$yC - 0.22}]
-via2 [expr {$xry - 0.8}] $y1pbar
-vwire m2 [expr {$xry + 0.8}] [expr {$yC + 0.22}] $y1nbar
-via2 [expr {$xry + 0.8}] $y1nbar
-via1 [expr {$xry + 2.12}] $yC v
-vwire m2 [expr {$xry + 2.12}] $yC $yrst
-
-# y1 down the right edge to the sensing gates
-trunk 106.0 12.6 $y1pbar 12.6
-trunk 107.2 13.4 $y1nbar 13.4
+# op and y1p leave side by side on the left edge, on and y1n on the right,
+# so that the loop is closed by two equal straps at the level above
+set ypo [expr {$yB - 1.0}]
+set ypy [expr {$yB + 1.0}]
+foreach side {-1 1} {
+    set xe [expr {$side < 0 ? $xedge : [mx $xedge]}]
+    set xbound [expr {$side < 0 ? 0.0 : [mx 0.0]}]
+    set xplate [expr {$side < 0 ? $xccp - 7.6 : $xccn + 7.6}]
+    hwire m3 $ypo $xbound $xplate 0.4
+    via3 $xe $ypy
+    hwire m3 $ypy $xbound $xe 0.4
+}
 
 # ports, in the order of the subcircuit
 pin vdd m1 [col $p 0] [expr {[get $p ring] - 0.1}] [col $p 2] [expr {[get $p ring] + 0.1}]
 pin vss m1 [col $n 0] [expr {[get $n ring] - 0.1}] [col $n 2] [expr {[get $n ring] + 0.1}]
-pin ib m2 [fin $n 8] 9.3 [fin $n 9] 9.5
-pin vcm m1 [fin $c 3] [expr {[get $c pad] - 0.1}] [fin $c 4] [expr {[get $c pad] + 0.1}]
-pin vgp m2 [fin $a 3] [expr {[get $a pad] - 0.1}] [fin $a 6] [expr {[get $a pad] + 0.1}]
-pin vgn m2 [fin $a 0] [expr {[get $a padb] - 0.1}] [fin $a 2] [expr {[get $a padb] + 0.1}]
-pin op m2 19.0 [expr {$yop - 0.1}] 20.0 [expr {$yop + 0.1}]
-pin on m2 82.0 [expr {$yon - 0.1}] 83.0 [expr {$yon + 0.1}]
-pin y1p m3 100.0 [expr {$y1pbar - 0.2}] 101.0 [expr {$y1pbar + 0.2}]
-pin y1n m3 104.0 [expr {$y1nbar - 0.2}] 105.0 [expr {$y1nbar + 0.2}]
-pin rst m2 50.0 [expr {$yrst - 0.1}] 51.0 [expr {$yrst + 0.1}]
+pin ib m2 [fin $n 8] [expr {$yib - 0.1}] [fin $n 9] [expr {$yib + 0.1}]
+pin vcm m2 [expr {$xmid - 0.5}] [expr {$yvcm - 0.1}] [expr {$xmid + 0.5}] [expr {$yvcm + 0.1}]
+pin vgp m4 [expr {$xmid - 9.0}] [expr {$yvg - 0.2}] [expr {$xmid - 8.0}] [expr {$yvg + 0.2}]
+pin vgn m4 [expr {$xmid + 8.0}] [expr {$yvg - 0.2}] [expr {$xmid + 9.0}] [expr {$yvg + 0.2}]
+pin op m3 0.0 [expr {$ypo - 0.2}] 0.3 [expr {$ypo + 0.2}]
+pin on m3 [mx 0.3] [expr {$ypo - 0.2}] [mx 0.0] [expr {$ypo + 0.2}]
+pin y1p m3 0.0 [expr {$ypy - 0.2}] 0.3 [expr {$ypy + 0.2}]
+pin y1n m3 [mx 0.3] [expr {$ypy - 0.2}] [mx 0.0] [expr {$ypy + 0.2}]
+pin rst m2 [expr {$xmid - 0.5}] [expr {$yrst - 0.1}] [expr {$xmid + 0.5}] [expr {$yrst + 0.1}]
 
 writeall force
 gds write int1

@@ -40,3 +40,32 @@ Wire-load capacitors in a drawn cell's schematic
 LVS refuses ideal elements in the schematic, and the estimated wire loads of int1 and the Gm
 cell were ideal capacitors. A drawn block loses them anyway, since its extracted netlist carries
 the real wiring capacitance, so they were removed from both schematics.
+
+Unequal wiring on the differential nets
+---------------------------------------
+
+The first layout had the input pair, the second stage and one reset switch on the left of the
+cell and the sensing pair on the right, and its Cint units ran P N N P. The differential nets
+came out about 3 % apart in extracted capacitance (``signoff extract signoff/int1.toml`` on that
+layout): vgp and vgn 64.2 and 62.2 fF, y1p and y1n 74.8 and 72.6 fF, op and on 52.1 and 53.8 fF.
+int1 is now drawn as two mirrored halves, with the Cint units split P P and N N, and the pairs
+agree to 0.31 % or better (Key readout design, Layout).
+
+Gate straps of the input pair
+-----------------------------
+
+The pair keeps its A B B A centroid on the centre line, so its two gate straps cannot be mirror
+images. With A's gates (vgp) on the top pads, vgp came out 0.79 % below vgn. With A on the bottom
+pads it came out 0.60 % above, because the bottom strap sees more of the tail ring and the
+substrate (both from ``signoff extract signoff/int1.toml`` on those drafts). We kept A on the
+bottom pads and ran the vgn strap 2.5 um further, about 0.13 fF a micron, which leaves 0.09 %.
+
+DRC on the first mirrored draw
+------------------------------
+
+The first mirrored draw had three kinds of DRC error. The o1 trunks left the pair 1.2 um from the
+centre line, where the o1p landing came within 0.09 um of the drain via of column 4, so both
+trunks now leave 1.6 um out, clear of the drain vias of both tracks. The stacked via from the
+metal-4 y1 line down to the sensing gate had only 0.16 um2 of metal 3 (0.24 um2 at least), and
+now has a 0.6 x 0.5 um pad. The metal-1 link between the second-stage ring and the NMOS row's ring
+began 0.1 um from a source column, and now starts on that column.
