@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout bench-logic flow model-harness model-stats model-agree decide-typical budget budget-shares plots test check crossings mismatch noise-schematic clean
+.PHONY: all rtl layout antenna bench-logic flow model-harness model-stats model-agree decide-typical budget budget-shares plots test check crossings mismatch noise-schematic clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := gm int1
@@ -33,6 +33,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -n 20 $(@D)/$*.log; exit 1; }
+
+# Magic's antenna check on each drawn block, which signoff's drc leaves out. It fails on a
+# violation and on any log it cannot read.
+antenna: layout
+	@status=0; for cell in $(LAYOUTS); do \
+	$(PYTHON) layout/antenna.py build/layout/$$cell.gds $$cell build/antenna/$$cell --rcfile $(MAGIC_RC) || status=1; \
+	done; exit $$status
 
 bench-logic: build/logic/keyread_ctrl_tb.vvp build/logic/keyread_model_tb.vvp
 	vvp -n build/logic/keyread_ctrl_tb.vvp
@@ -113,6 +120,7 @@ test: $(MODEL_BINARY)
 
 check: rtl layout
 	@status=0; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; done; \
+	echo "== antenna"; $(MAKE) -s antenna || status=1; \
 	echo "== tests"; $(MAKE) -s test || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
