@@ -540,7 +540,7 @@ Supply current during a conversion at each corner (extracted core, CI run).
 Layout
 ------
 
-The Gm cell (212 x 150 um) and int1 (105 x 53 um), drawn by layout/gm.tcl and layout/int1.tcl.
+The Gm cell (209 x 150 um) and int1 (103 x 57 um), drawn by layout/gm.tcl and layout/int1.tcl.
 
 .. image:: plots/layout_gm.png
 

@@ -114,8 +114,12 @@ Where the design departs from its plan
   injections at inner nodes and a two-port calculation (benches/int2_loop.py) in phi1, phi2 and
   reset.
 * int1's and the Gm's loops each pass between two pins of the cell that the parent joins (int1's
-  op beside y1p, the Gm's cmc beside cmg). The loop benches put a Tian probe between them, which
-  works the same on the extracted netlists.
+  op beside y1p and on beside y1n, the Gm's cmc beside cmg). The loop benches put a Tian probe
+  between them, which works the same on the extracted netlists. The joins are not drawn inside
+  the cells, because a drawn join makes the two pins one net, which no longer matches the
+  schematic's two ports, and the benches could not open the loop on the extracted netlist that
+  signoff simulates. Instead the two pins of each join sit side by side on the cell's edge, so the
+  parent closes each loop with one short strap (see Layout).
 * The DAC is a push-pull pair rather than two sinks. With sinks alone half the DAC current left
   the Gm outputs as common mode, which pulled them 85 mV down in every window (R24).
 * The model bench compares noiseless conversions, since the transistors are silent in a
@@ -137,17 +141,98 @@ The Gm cell and int1 are drawn by short Magic scripts that place the kit's devic
 (``make layout``). Every bench in signoff/keyread.toml then simulates their extracted netlists,
 with their wiring capacitance in place of the estimated loads.
 
-The Gm cell (212 x 150 um) has its 16 input units, each 5 fingers of 25/4, in two rows of eight
+The Gm cell (209 x 150 um) has its 16 input units, each 5 fingers of 25/4, in two rows of eight
 as ABBAABBA over BAABBAAB, with a dummy at each row end, an n-tap guard ring at vdd and a tap strip
-between the rows. vp and vn run on mirrored tracks between the rows and dp and dn leave on
-metal-3 lines of equal length, so the extracted capacitances of the two sides agree within 1 %
-(``signoff extract signoff/gm.toml gm``, build/extracted/gm.spice).
-The NMOS sinks and the CMFB sinks are interleaved in one row with dummies inside a p-tap ring.
+between the rows. vp and vn run on two tracks of equal length between the rows, 1.2 um apart, and
+both end on the left edge of the cell, so the column can bring its two outputs in side by side on
+mirrored tracks. dp and dn leave on metal-3 lines of equal length. The NMOS sinks and the CMFB
+sinks are interleaved in one row with dummies inside a p-tap ring. cmg is brought down to the
+bottom edge 2 um from cmc.
 
-int1 (105 x 53 um) has its pair as dummy, A, B, B, A, dummy in an n-well on tail inside its
-guard ring, and its two Cint as four MIM units in a P N N P row with the same routing to both
-sides. Everything else (loads, second stage, Miller caps and nulling resistors) is mirrored
-about the centre line.
+int1 (103 x 57 um) is drawn as two halves mirrored about a vertical centre line. Each p-side
+part sits on the left and its n-side twin in the mirrored place on the right: the Miller
+capacitor and its nulling resistor, the second-stage device, the CMFB sensing pair in its own well
+and the two Cint units. Only the arrays that need a common centroid cross the centre line. These
+are the NMOS row of loads and mirrors, the PMOS row of current sources, and the input pair
+(dummy, A, B, B, A, dummy) in an n-well on tail, with the two reset switches stacked above it.
+The Cint units are therefore P P on the left and N N on the right rather than P N N P. A Cint
+mismatch only scales the integrator's gain, while unequal wiring at vgp and vgn turns every
+common-mode step at the virtual grounds into a differential charge. The pair's gate straps cannot
+be mirrored, since A uses the bottom pads and B the top pads, so the vgn strap is drawn 2.5 um
+longer than the vgp strap to even out their capacitance.
+
+op and y1p end side by side on the left edge, 2 um apart, and on and y1n in the mirrored place on
+the right edge. The level above closes both loops with equal 2 um straps, and y1p and y1n leave
+on mirrored paths. vgp and vgn are labelled on their metal-4 bars below the Cint units, 17 um
+apart on either side of the centre line.
+
+The table gives the extracted capacitance of each differential net, the sum of the wiring
+capacitors on the net in build/extracted/CELL.spice as written by ``signoff extract
+signoff/gm.toml`` and ``signoff extract signoff/int1.toml`` on the layouts of this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Nets
+     - p side (fF)
+     - n side (fF)
+     - Difference
+   * - gm
+     - vp, vn
+     - 319.5
+     - 319.2
+     - 0.10 %
+   * - gm
+     - vgp, vgn
+     - 22.2
+     - 22.3
+     - 0.56 %
+   * - gm
+     - dp, dn
+     - 236.3
+     - 236.0
+     - 0.14 %
+   * - gm
+     - sp, sn
+     - 39.8
+     - 40.1
+     - 0.65 %
+   * - int1
+     - vgp, vgn
+     - 59.3
+     - 59.3
+     - 0.09 %
+   * - int1
+     - y1p, y1n
+     - 69.5
+     - 69.5
+     - 0.01 %
+   * - int1
+     - op, on
+     - 51.8
+     - 51.9
+     - 0.25 %
+   * - int1
+     - o1p, o1n
+     - 30.2
+     - 30.1
+     - 0.31 %
+   * - int1
+     - zp, zn
+     - 21.8
+     - 21.8
+     - 0.03 %
+
+signoff's drc runs no antenna rules, so ``make antenna``, which ``make check`` runs, applies
+Magic's own antenna check to both GDS files (layout/antenna.py). The script extracts the cell,
+runs ``antennacheck`` with its debug report and fails on any violation or marked area. It also
+fails when the log does not show the cell loaded, the check finished and its count, or when no
+device was extracted. Both blocks pass with no violation. The Gm pair's gates do hang on long
+metal-2 tracks before any diffusion joins them, but with 4,000 um2 of gate on each side their
+ratio stays far below the kit's limit of 400 um2 of metal sidewall per um2 of gate. As a check of
+the check, a minimum nfet with 200 um of metal-1 on its gate fails with a ratio of 2287
+(tests/test_antenna.py).
 
 .. image:: plots/layout_gm.png
 
