@@ -123,8 +123,13 @@ plots: $(MODEL_BINARY)
 test: $(MODEL_BINARY)
 	$(PYTHON) -m pytest -q tests
 
+# Sign-off runs at most four simulations at once. The CPU reference deck took 42 s of CPU alone
+# on an eight-core machine and 52 to 64 s beside six to nine other simulations, and CI's CPU
+# budget cannot carry that third.
+CHECK_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
+
 check: rtl layout
-	@status=0; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do echo "== $(SIGNOFF) run -j $(CHECK_JOBS) $$config"; $(SIGNOFF) run -j $(CHECK_JOBS) $$config || status=1; done; \
 	echo "== antenna"; $(MAKE) -s antenna || status=1; \
 	echo "== tests"; $(MAKE) -s test || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -48,3 +48,19 @@ at ff, against 136, 135, 126, 126, 147 and 146 at 1e-3 in the CI run, every bit 
 The +0.25 mV count at tt moved by six cycles (4 %), a loss of accuracy on the specification's
 defining row that we did not trade for CI time, so the deck stays at 1e-3. The next clean-clone
 run of the same circuits took 1761 s, so CI lands near its aim, on one side or the other.
+
+Solver and charge tolerance for CI's CPU budget
+-----------------------------------------------
+
+CI's CPU must stay within 250 times the reference deck's on the same machine, and the
+whole-circuit conversions take most of it. A profile of 20 cycles at tt (+2 mV) showed three
+quarters of the CPU in device evaluation and a fifth in factoring the matrix, at about 150 time
+points a cycle and 5.4 Newton iterations a point. KLU in place of the default sparse solver cut
+the factor and solve time from 42 to 11 s and the whole run by a third, with the same time points
+and iterations. The +-0.25 mV conversions at tt then decided in 135 and 136 cycles, as before, so
+the conversion deck uses KLU (signoff sim, tt, run alone beside other work).
+
+A charge tolerance of 1e-13 C in place of 1e-14 took the time points a cycle down by two thirds,
+but the +-0.25 mV conversions at tt decided in 143 and 149 cycles, and 1e-12 gave 142 and 212
+(every bit right, except that 212 is past the row's 200). int1 integrates about 6 fC a cycle at
+0.25 mV, so a tolerance of that order no longer holds the integral. The deck keeps the default.
