@@ -54,9 +54,9 @@ cwin win_clk 0 20f
 option noopiter
 
 * window duty at this corner from one clock cycle of the clock generator
-* Everything else in the deck is at rest, so the short transient costs little. Its
-* results go back to the const plot as strings, since the op runs below start new plots.
-tran 50p 31n
+* Its results go back to the const plot as strings, since the op runs below start new plots.
+* A 0.2 ns step limit moved the window by 10 ps from 50 ps, for a third less of this transient.
+tran 0.2n 31n
 let half_supply = vdd_level/2
 meas tran clk_rise when v(clk)=$&half_supply rise=1
 meas tran window_open when v(win_clk)=$&half_supply rise=1

@@ -6,8 +6,10 @@ cards and by hand calculation, with nothing simulated. Each finding below keeps 
 failing case, how serious it is, the fix now in the design, and the test or run that covers it.
 A second reading of the plan and the specification added the cases S1 and S2. A review of the
 first whole circuit, with three blocks run at the crossings and a typical conversion's waveforms,
-added R16 to R24. The figures in the fixes of R16 to R24 come from the clean-clone CI run that
-the README cites, unless a row names another run.
+added R16 to R24. A review of the drawn core, the model and the key statistics, with a clean
+clone's CI run and the extracted capacitance of every differential net, added R25 to R31. The
+figures in the fixes of R16 to R31 come from the clean-clone CI run that the README cites,
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -210,3 +212,58 @@ the README cites, unless a row names another run.
        still hold their sources, and the decide bench compares it with the lowest output common
        mode of the conversion.
      - gm_headroom at every corner and both signs, dac_cm_charge at every corner
+   * - R25
+     - bridge_cell scaled a chain's li1, mcon and via by one deviation, and keystats reused each
+       cell's difference at every supply and temperature, so no difference could change sign with
+       temperature and the flips figure was 0 % by construction.
+     - serious
+     - @R25FIX@
+     - @R25COV@
+   * - R26
+     - The model was compared with the transistors at +-0.5 mV only, and it had no clipping of
+       y1 or y2.
+     - minor
+     - @R26FIX@
+     - @R26COV@
+   * - R27
+     - key_balance's bounds of 30 to 70 % sat lopsided about the draw's 43.4 % of positive cells,
+       so a +1 mV readout offset passed.
+     - minor
+     - @R27FIX@
+     - key_balance at tt, and the planted DAC fault that it catches
+   * - R28
+     - gm_headroom read the common mode of vgp and vgn, while each side's cascodes see their own
+       node, and the DAC's edges ride on each side.
+     - minor
+     - The decide bench takes the lower of vgp and vgn at every time point, and compares its
+       lowest value in the conversion with the floor of the same corner. @R28FIG@
+     - gm_headroom at every corner and both signs
+   * - R29
+     - dac_match could not fail, since +1 and -1 steer the same two devices, and the DAC's
+       common-mode charge had a nominal row only, with the tt window at every corner.
+     - minor
+     - dac_match is retired. The dac bench takes its window from a clockgen transient at its own
+       corner, and the offset bench, which already draws 30 mismatch samples at tt with the
+       corner's window, prints the DAC's common-mode current of the worse state times that window
+       for a 3-sigma row. @R29FIG@
+     - dac_cm_charge at every corner, dac_cm_charge_mismatch (30 samples, 3 sigma)
+   * - R30
+     - The Gm's vp and vn pins sat on opposite edges, int1's loop joins were left to an undrawn
+       parent, and int1's differential nets were 3 % apart in extracted capacitance.
+     - minor
+     - The Gm's vp and vn leave its left edge side by side, 1.2 um apart, and cmg reaches the
+       bottom edge 2 um from cmc. int1 is drawn as two mirrored halves, with op 2 um from y1p and
+       on 2 um from y1n, so the parent closes each loop with an equal 2 um strap and the loop
+       benches can still open it on the extracted netlist. Extracted capacitances
+       (signoff extract): int1 vgp/vgn 59.32/59.26, y1p/y1n 69.49/69.48, op/on 51.79/51.92 fF,
+       Gm vp/vn 319.49/319.17 fF. Cint is now split by side instead of common-centroid, since its
+       mismatch only scales the integrator's gain (doc/design.rst).
+     - LVS of gm and int1, the planted layout faults, int1_phase_margin and gm_cm_phase_margin on
+       the extracted layouts
+   * - R31
+     - signoff's drc runs no antenna rules, and the Gm pair's gates hang on long metal tracks.
+     - minor
+     - Magic's antenna check runs on both drawn blocks in ``make check`` (``make antenna``), and
+       finds no violation. signoff/pending holds the row ``layout:antenna`` with a 'tool:' reason.
+     - ``make antenna`` in CI, tests/test_antenna.py
+
