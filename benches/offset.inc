@@ -82,6 +82,8 @@ let guess = 0
 let lo = 0
 let hi = 0
 let mid = 0
+let span = 0
+let last = 0
 let k = 0
 let state = 0
 while state < 3
@@ -101,16 +103,17 @@ while state < 3
   let dac_common[state] = i(vdacn) + i(vdacp)
   alter @eservo[gain] = 0
 
+  * Both ends of the bracket in one sweep, so the second starts from the first's solution
   let lo = guess - 0.1e-6
   let hi = guess + 0.1e-6
-  alter vstim dc = $&lo
-  op
-  if v(y1p) > v(y1n)
+  let span = hi - lo
+  dc vstim $&lo $&hi $&span
+  let y1_ends = v(y1p) - v(y1n)
+  let last = length(y1_ends) - 1
+  if y1_ends[0] > 0
     let lo = -50e-3
   end
-  alter vstim dc = $&hi
-  op
-  if v(y1p) < v(y1n)
+  if y1_ends[last] < 0
     let hi = 50e-3
   end
   let k = 0
