@@ -4,13 +4,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout bench-logic flow model-harness model-stats model-agree decide-typical budget budget-shares plots test check crossings mismatch noise-schematic clean
+.PHONY: all rtl layout extract bench-logic flow model-harness model-stats model-agree decide-typical budget budget-shares plots test check crossings mismatch noise-schematic clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := gm int1
 MODEL_BINARY := build/model/keystats/Vkeystats_tb
 
-all: rtl layout decide-typical
+all: rtl layout extract decide-typical
 
 rtl: build/cosim/keyread_ctrl.vvp $(MODEL_BINARY)
 
@@ -33,6 +33,16 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -n 20 $(@D)/$*.log; exit 1; }
+
+# Magic's flat extraction of each drawn block (wiring capacitance), with the fingers of every
+# device merged into one (layout/merge.py). Every configuration in signoff/ simulates these.
+extract: $(LAYOUTS:%=build/extracted-own/%.spice)
+
+build/extracted-own/%.spice: build/layout/%.gds layout/extract.tcl layout/merge.py circuits/%.spice
+	@mkdir -p $(@D)
+	cd $(@D) && CELL=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/extract.tcl </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	@test -s $(@D)/$*.magic.spice || { echo "extract: $(@D)/$*.magic.spice was not written"; tail -n 20 $(@D)/$*.log; exit 1; }
+	$(PYTHON) layout/merge.py $(@D)/$*.magic.spice circuits/$*.spice $@
 
 bench-logic: build/logic/keyread_ctrl_tb.vvp build/logic/keyread_model_tb.vvp
 	vvp -n build/logic/keyread_ctrl_tb.vvp
@@ -81,12 +91,12 @@ CROSSINGS := cold_slow,hot_fast,hot_typical
 CROSSING_BENCHES := bridge_loop gm_alone gm_cmfb int1_loop noise offset dac clockgen comparator int2_step int2_loop power_up
 JOBS ?= 4
 
-crossings: rtl layout
+crossings: rtl layout extract
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks > build/crossings-blocks.txt 2>&1; tail -n 60 build/crossings-blocks.txt
 	$(SIGNOFF) sim crossings/crossings.toml decide --corner $(CROSSINGS) --at vin=0.00025,-0.00025 -j $(JOBS) --out build/crossings/decide > build/crossings-decide.txt 2>&1; tail -n 20 build/crossings-decide.txt
 
 # Outside CI: the offset bench over 300 mismatch samples at tt
-mismatch: layout
+mismatch: layout extract
 	$(SIGNOFF) sim signoff/keyread.toml offset --corner tt --samples 300 -j $(JOBS) --out build/mismatch > build/mismatch.txt 2>&1; tail -n 5 build/mismatch.txt
 
 # Outside CI: the noise row on the schematics of the Gm cell and int1, beside CI's extracted run
@@ -98,7 +108,7 @@ budget:
 
 # Outside CI: the noise of each block at tt, and the offset of each block's mismatch alone over 30
 # samples at tt, against the budget's allocations
-budget-shares: layout
+budget-shares: layout extract
 	@mkdir -p build/shares
 	$(SIGNOFF) sim shares/shares.toml noise --corner tt --out build/shares/noise > build/shares/noise.txt 2>&1; grep "^noise" build/shares/noise.txt
 	$(SIGNOFF) sim shares/shares.toml offset_shares --corner tt --samples 30 -j 3 --out build/shares/offset > build/shares/offset.txt 2>&1; grep "^offset_shares" build/shares/offset.txt
@@ -111,7 +121,7 @@ plots: $(MODEL_BINARY)
 test: $(MODEL_BINARY)
 	$(PYTHON) -m pytest -q tests
 
-check: rtl layout
+check: rtl layout extract
 	@status=0; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; done; \
 	echo "== tests"; $(MAKE) -s test || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

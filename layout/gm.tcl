@@ -394,9 +394,18 @@ pin vgn metal3 14 -33.0
 pin cmc metal3 7 -92.2
 pin cmg metal2 56.5 -69.5
 
-# Inner nets that the benches probe
+# Inner nets, named as in the schematic so that the extracted netlist keeps
+# their names (gm_alone probes sp and dp)
 pin sp metal3 -16.5 -50.0
 pin sn metal3 16.5 -50.0
+pin dp metal3 -1 -10.0
+pin dn metal3 1 -10.0
+pin tail metal3 -102 30.0
+pin pb metal3 0 -45.0
+pin pcas metal3 22 -40.0
+pin ncas metal3 -3 20.0
+pin cmt metal3 3 20.0
+pin cmx metal3 5 -40.0
 
 # Write
 catch {cellname delete (UNNAMED)}

@@ -363,6 +363,21 @@ pin y1p m3 100.0 [expr {$y1pbar - 0.2}] 101.0 [expr {$y1pbar + 0.2}]
 pin y1n m3 104.0 [expr {$y1nbar - 0.2}] 105.0 [expr {$y1nbar + 0.2}]
 pin rst m2 50.0 [expr {$yrst - 0.1}] 51.0 [expr {$yrst + 0.1}]
 
+# inner nets, labelled with their schematic names for the extracted netlist
+proc inner {net x y} {
+    box [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
+    label $net c m3
+}
+inner tail 20.0 $ytailp
+inner o1n 21.3 $yo1np
+inner o1p 22.4 $yo1pp
+inner pb $xpb $ypbtop
+inner cmx 89.4 10.2
+inner cmy 90.4 11.0
+inner cmt 76.7 $ycmt
+inner zp $xrzp [expr {$yB + 3.2}]
+inner zn $xrzn [expr {$yB + 3.2}]
+
 writeall force
 gds write int1
 quit -noprompt
