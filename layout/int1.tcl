@@ -396,13 +396,13 @@ proc inner {net x y} {
     box [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
     label $net c m3
 }
-inner tail 20.0 $ytailp
-inner o1n 21.3 $yo1np
-inner o1p 22.4 $yo1pp
+inner tail $xmid [expr {($ytail + $yP) / 2.0}]
+inner o1p [expr {$xmid - $xo1}] [expr {($yo1p + $yo1np) / 2.0}]
+inner o1n [expr {$xmid + $xo1}] [expr {($yo1p + $yo1np) / 2.0}]
 inner pb $xpb $ypbtop
-inner cmx 89.4 10.2
-inner cmy 90.4 11.0
-inner cmt 76.7 $ycmt
+inner cmx [col sensep 1] $ycmx
+inner cmy [col sensep 3] $ycmy
+inner cmt $xcmt [expr {($ycmt + $ycmtp) / 2.0}]
 inner zp $xrzp [expr {$yB + 3.2}]
 inner zn $xrzn [expr {$yB + 3.2}]
 
