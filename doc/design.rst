@@ -149,6 +149,88 @@ guard ring, and its two Cint as four MIM units in a P N N P row with the same ro
 sides. Everything else (loads, second stage, Miller caps and nulling resistors) is mirrored
 about the centre line.
 
+Extracted netlists
+~~~~~~~~~~~~~~~~~~
+
+The benches do not simulate signoff's own extraction, which writes every finger as a device of
+its own. ``make extract`` has Magic extract the flattened GDS of each block with wiring
+capacitance and no resistance, and layout/merge.py then joins the fingers that share model,
+length, finger width and nets into one device. w and nf are summed over the fingers, and each
+junction area is summed on its own net, so a Gm input unit of five 25/4 fingers becomes
+``w=125 nf=5``. The kit scales the threshold mismatch by 1/sqrt(l w mult), so the merged unit
+keeps the mismatch of its whole area. ngspice's ``m`` is never written, because its copies would
+share one draw. Where the schematic has several devices on the same nets (the 16 units of the Gm
+pair, its seven tail units and ten sink units, the loads and sources of int1), the fingers are
+dealt back into that many devices under the schematic's names, each with a draw of its own.
+Dummies merge by their nets alone. Both layouts label their inner nets on metal 3 with the
+schematic's names, which this match and the benches' probes (gm_alone reads dp and sp) need.
+signoff's lvs and pex checks hold these netlists to the schematics in the gm and int1
+configurations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - MOS fingers
+     - Transistors after merging
+     - Of which dummies
+     - Other devices
+   * - gm
+     - 154
+     - 58
+     - 2
+     - none
+   * - int1
+     - 96
+     - 46
+     - 2
+     - four Cint units, two Miller capacitors, two nulling resistors
+
+The wiring capacitance is kept as Magic writes it, 140 capacitors and 3087 fF in the Gm cell and
+143 capacitors and 528 fF in int1, the same totals as signoff's own extraction (``make extract``
+and ``signoff extract``). A merged device takes the model bin of its finger width (w/nf) only
+under ngspice's ``ngbehavior=hsa``, which signoff's run header and the kit's spinit both set. A
+deck run by hand on these netlists needs it too.
+
+The block benches at tt on the keyread configuration agree with and without the merge
+(``signoff sim signoff/keyread.toml BENCH --corner tt``, extracted layout, with the two blocks'
+``extracted`` keys removed for the left column). The 30-sample offset figure moves because the
+draws are dealt to other devices. Samples 31 to 100 of the merged run alone give 0.321 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Every finger a device
+     - Fingers merged
+   * - gm_alone, gm_ms
+     - 0.46365 mS
+     - 0.46365 mS
+   * - int1_loop, pm_deg and cm_pm_deg
+     - 84.932 and 52.734 deg
+     - 84.933 and 52.734 deg
+   * - noise, vn_uv
+     - 15.6465 uV
+     - 15.6467 uV
+   * - offset, nominal vfs_mv and vos_mv
+     - 5.9967 and -0.0012 mV
+     - 5.9967 and -0.0012 mV
+   * - offset, vos_mv sigma of 30 samples
+     - 0.319 mV
+     - 0.362 mV
+   * - offset, vos_mv sigma of 100 samples
+     -
+     - 0.332 mV
+   * - int1_loop, CPU of one run (median of three)
+     - 36.4 s
+     - 23.0 s
+   * - offset, CPU of one run without samples (median of three)
+     - 56.2 s
+     - 42.7 s
+
+The CPU figures are user and system seconds of the whole ``signoff sim`` command on a loaded
+machine, whose ``cpu-reference`` gave 55.4 s at the time.
+
 .. image:: plots/layout_gm.png
 
 .. image:: plots/layout_int1.png
