@@ -174,7 +174,11 @@ def write(cell, ports, lines, others, capacitors):
     text = [f"* {cell}, extracted by Magic (wiring capacitance), fingers merged by layout/merge.py",
             f".subckt {cell} {' '.join(ports)}"]
     text += lines
-    text += [" ".join(tokens) for tokens in others + capacitors]
+    text += [" ".join(tokens) for tokens in others]
+    # Magic writes the capacitors in an order that changes from run to run, so they are
+    # sorted by their nets and numbered afresh
+    ordered = sorted(capacitors, key=lambda tokens: (*sorted(tokens[1:3]), tokens[3]))
+    text += [f"C{index} {' '.join(tokens[1:])}" for index, tokens in enumerate(ordered)]
     text.append(f".ends {cell}")
     return "\n".join(text) + "\n"
 

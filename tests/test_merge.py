@@ -45,7 +45,7 @@ def test_units_keep_their_own_devices_and_junctions(tmp_path):
     # dummies are not in the schematic, and merge by their nets alone
     assert found["X6"][1] == {"ad": 4, "pd": 12, "as": 8, "ps": 30, "w": 10, "l": 1, "nf": 2}
     assert found["X8"] == (["out", "vss", "sky130_fd_pr__cap_mim_m3_1", "l=10"], {"l": 10, "w": 10})
-    assert [line for line in lines if line.startswith("C")] == ["C0 out vss 2.5f", "C1 in tail 0.125f", "C2 tail vdd 1.2p"]
+    assert [line for line in lines if line.startswith("C")] == ["C0 in tail 0.125f", "C1 out vss 2.5f", "C2 tail vdd 1.2p"]
 
 
 def test_no_instance_multiplier_is_written(tmp_path):
