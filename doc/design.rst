@@ -186,7 +186,7 @@ configurations.
      - 2
      - four Cint units, two Miller capacitors, two nulling resistors
 
-The wiring capacitance is kept as Magic writes it, 140 capacitors and 3087 fF in the Gm cell and
+The wiring capacitance keeps Magic's values, 140 capacitors and 3087 fF in the Gm cell and
 143 capacitors and 528 fF in int1, the same totals as signoff's own extraction (``make extract``
 and ``signoff extract``). A merged device takes the model bin of its finger width (w/nf) only
 under ngspice's ``ngbehavior=hsa``, which signoff's run header and the kit's spinit both set. A
