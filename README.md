@@ -146,9 +146,11 @@ and signoff does not judge.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the RTL and the two layouts, and runs the typical-corner decision at +2 mV and -2 mV |
+| `make` | builds the RTL, the two layouts and their extracted netlists, and runs the typical-corner decision at +2 mV and -2 mV |
 | `make layout` | draws the Gm cell and int1 with Magic (build/layout/gm.gds, int1.gds) |
-| `make check` | runs what CI runs: `signoff run` on every configuration in signoff/ (keyread, gm, int1), then the tests |
+| `make extract` | Magic's flat extraction of the Gm cell and int1 with the fingers of each device merged (build/extracted-own/gm.spice, int1.spice), which every configuration in signoff/ simulates |
+| `make antenna` | Magic's antenna check on the Gm cell and int1 (layout/antenna.py), which `make check` runs |
+| `make check` | runs what CI runs: `signoff run` on every configuration in signoff/ (keyread, gm, int1), four simulations at a time, Magic's antenna check on the two drawn blocks, then the tests |
 | `make test` | the project's own tests (pytest on the budget, the bench measurements and their cases) |
 | `make bench-logic` | the self-checking logic testbenches in Icarus, the second one around the loop model |
 | `make flow` | keyread_ctrl through the stock OpenROAD flow in build/flow, timed at the slow and fast corners |
@@ -160,6 +162,7 @@ and signoff does not judge.
 | `make crossings` | outside CI: every block bench and the +-0.25 mV decision at the three crossings ([doc/crossings.rst](doc/crossings.rst)) |
 | `make mismatch` | outside CI: the offset bench over 300 mismatch samples at tt ([doc/crossings.rst](doc/crossings.rst)) |
 | `make noise-schematic` | outside CI: the noise row on the schematics of the Gm cell and int1 |
+| `make model-range` | outside CI: the model against the transistors at +-0.1 mV and +-8 mV, beyond full scale, at tt ([doc/model.rst](doc/model.rst)) |
 | `signoff sim signoff/keyread.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 The test command is `make test`.
@@ -194,13 +197,14 @@ offset runs have freed their workers.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file, with the reasons for its sizes beside the devices |
-| layout/ | Magic scripts that draw the Gm cell and int1, and the script that renders their pictures |
+| layout/ | Magic scripts that draw and extract the Gm cell and int1, the finger merge of the extraction, their antenna check, and the script that renders their pictures |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | shares/ | the configuration of the budget's share runs, outside CI |
+| ranges/ | the configuration of the model's comparison away from +-0.5 mV, outside CI |
 | flow/ | the stock-flow configuration, constraints and script for keyread_ctrl |
-| benches/ | ngspice decks, the decide, model and keystats commands, and the logic testbenches |
+| benches/ | ngspice decks, the decide, model and keystats commands, their shared deck and conversion helpers (simulation.py, conversion.py), and the logic testbenches |
 | rtl/ | keyread_ctrl.sv |
-| model/ | the real-number loop model (SystemVerilog), its population testbench, and the Python error budget |
+| model/ | the real-number loop model (SystemVerilog, with its parameter reader and generator as includes), its population testbench, and the Python error budget |
 | signoff/ | the configurations (keyread, gm, int1), the copied limits and the pending list |
 | tests/ | tests, cases/ for inputs written here, faults/ for the planted faults |
 | doc/ | design, design review, crossings record, design-failure notes and plots |
