@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout bench-logic flow model-harness model-stats model-agree decide-typical budget budget-shares plots test check crossings mismatch noise-schematic clean
+.PHONY: all rtl layout bench-logic flow model-harness model-stats model-agree decide-typical budget budget-shares plots test check crossings mismatch noise-schematic keystats-splits clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := gm int1
@@ -92,6 +92,11 @@ mismatch: layout
 # Outside CI: the noise row on the schematics of the Gm cell and int1, beside CI's extracted run
 noise-schematic:
 	$(SIGNOFF) sim signoff/keyread.toml noise --schematic --corner tt,ss,ff -j 3 --out build/noise-schematic > build/noise-schematic.txt 2>&1; grep "^row\|^noise" build/noise-schematic.txt
+
+# Outside CI: the key statistics at the four crossings of supply and temperature, with the bridge's
+# spread in via alone and with two thirds of it in li1
+keystats-splits: rtl layout
+	$(SIGNOFF) sim splits/splits.toml keystats_via_only keystats_li1_heavy --corner tt --at vdd=1.62,1.98 --at temp=-40,85 -j 2 --out build/splits > build/splits.txt 2>&1; grep "^keystats" build/splits.txt
 
 budget:
 	$(PYTHON) -m model.budget $(wildcard build/signoff/keyread/spec/values.csv)

@@ -1,12 +1,15 @@
 """Key statistics in the real-number model at the supply and temperature that signoff sets.
 
-320 cells (20 dies of 16) are drawn at 2 mV sigma with a fixed seed. Each die's readout offset is
-a mismatch sample of the offset bench's circuit simulated at this condition, and the loop and
-noise parameters come from the offset, loop and noise benches run here. Each die's column is read
-200 times with fresh seeded noise. The golden read of every cell is its first read at 1.8 V and
-27 C, from the same cells and mismatch samples simulated there.
+320 cells (20 dies of 16) are drawn with a fixed seed as li1, mcon and via deviations of every
+chain, 2 mV sigma in all, and each cell's difference is simulated at this condition with the cell
+selected under a column's front (host bias, bias mirrors, references and bridge drive). Each die's readout offset is a mismatch sample of the offset bench's
+circuit simulated here, and the loop and noise parameters come from the offset, loop and noise
+benches run here. Each die's column is read 200 times with fresh seeded noise. The golden read of
+every cell is its first read at 1.8 V and 27 C, from the same cells and mismatch samples simulated
+there.
 """
 
+import argparse
 import itertools
 import math
 import os
@@ -28,8 +31,20 @@ CELL_SIGMA = 2e-3
 CELL_SEED = 7
 MISMATCH_SEED = 11
 NOISE_SEED = 101
-GOLDEN = {"vdd": 1.8, "temp": 27.0}
+GOLDEN = (1.8, 27.0)
 NOISE_FIGURES = ["density_1mhz_nv", "density_10hz_nv"]
+
+# Chain elements, as bridge_cell's deviation parameters (dl1 is chain 1's li1)
+CHAINS = 4
+ELEMENTS = ("dl", "dm", "dv")
+# li1, mcon and via of one chain at 27 C, tt: sw_rl1 over 10.6 by 0.17 um, 70 x 9.3 and 144 x 4.5 Ohm
+ELEMENT_OHMS = (697.2, 651.0, 648.0)
+# Bridge difference for a unit deviation of one whole chain, from chain 1 at +-1 %, 1.8 V, 27 C, tt
+CHAIN_SENSITIVITY_V = 0.0998
+# A started bridge drive holds 0.40 V across the cell within 15 %
+LOWEST_DROP_V = 0.3
+# Share of a chain's variance that li1, mcon and via carry
+SPLITS = {"equal": (1 / 3, 1 / 3, 1 / 3), "via_only": (0.0, 0.0, 1.0), "li1_heavy": (2 / 3, 1 / 6, 1 / 6)}
 
 
 def header_variant(text, vdd=None, temp=None, mismatch_seed=None):
@@ -59,23 +74,149 @@ def noise_parameters(density_1mhz_nv, density_10hz_nv):
     return math.sqrt(white), flicker / white
 
 
-def die_offsets(folder, header_text, netlist, duty, tag):
-    """Input offset (V) of each die, whole, from three operating points of its own mismatch sample.
+def element_sigmas(split):
+    """Sigma of each element's deviation, so that a cell's difference has CELL_SIGMA at 1.8 V, 27 C."""
+    chain_sigma = CELL_SIGMA / (2 * CHAIN_SENSITIVITY_V)
+    total = sum(ELEMENT_OHMS)
+    return [chain_sigma * math.sqrt(share) * total / ohms for share, ohms in zip(SPLITS[split], ELEMENT_OHMS)]
+
+
+def population(split="equal", seed=CELL_SEED, dies=DIES):
+    """Deviations of every element, indexed [die][cell][chain][element], drawn with a fixed seed.
+
+    Every split scales the same normal draw, so the splits differ only in their shares.
+    """
+    draw = numpy.random.default_rng(seed).standard_normal((dies, CELLS, CHAINS, len(ELEMENTS)))
+    return (draw * numpy.array(element_sigmas(split))).tolist()
+
+
+def cell_scales(netlist):
+    """bridge_cell's parameter defaults and the scale expression of each of its resistors.
+
+    The cell comes from the netlist where signoff put it there, and from its schematic otherwise.
+    """
+    for path in (Path(netlist), ROOT / "circuits" / "bridge_cell.spice"):
+        match = re.search(r"(?ims)^\.subckt\s+bridge_cell\s(.*?)^\.ends", path.read_text())
+        if match:
+            break
+    else:
+        raise BenchError("no bridge_cell subcircuit in the netlist or the circuits")
+    first, *lines = match.group(0).splitlines()
+    defaults = {name.lower(): float(value) for name, value in re.findall(r"(\w+)\s*=\s*([-+.\deE]+)", first)}
+    scales = {}
+    for line in lines:
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("r"):
+            continue
+        found = re.search(r"\bscale\s*=\s*\{([^}]*)\}", line, re.I)
+        if not found:
+            raise BenchError(f"bridge_cell: no scale expression in '{line.strip()}'")
+        scales[fields[0].lower()] = found.group(1)
+    missing = [f"{name}{chain}" for chain in range(1, CHAINS + 1) for name in ELEMENTS if f"{name}{chain}" not in defaults]
+    if missing or not scales:
+        raise BenchError(f"bridge_cell has no parameter {', '.join(missing)}" if missing else "bridge_cell has no resistor")
+    return defaults, scales
+
+
+def scale_value(expression, values):
+    """One of bridge_cell's scale expressions at the given parameter values."""
+    if not re.fullmatch(r"[\w\s.+\-*/()]+", expression):
+        raise BenchError(f"bridge_cell: cannot evaluate the scale '{expression}'")
+    try:
+        return float(eval(expression, {"__builtins__": {}}, values))
+    except (NameError, SyntaxError, ZeroDivisionError) as error:
+        raise BenchError(f"bridge_cell: scale '{expression}': {error}") from None
+
+
+def operating_point(log):
+    """Every node voltage printed by 'print all' after an op, less the device-internal nodes."""
+    found = {}
+    for name, value in re.findall(r"(?m)^([\w.]+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$", log):
+        found[name.lower()] = float(value)
+    if not found:
+        raise BenchError("the operating point printed no node")
+    return found
+
+
+def cell_differences(folder, header, netlist, deviations, conditions):
+    """Difference (V) of every cell at each (vdd, temp), indexed [condition][die][cell].
+
+    One cell at a time sits selected under a column's front, and its resistors are altered in
+    place from one cell to the next with the scales that bridge_cell's own expressions give. The
+    other 15 cells of a column carry no current, so they are left out, as in the die decks. Each
+    op starts from the nominal cell's node voltages, which a first run finds, and takes about 8
+    Newton iterations instead of some 240 of gmin stepping.
+    """
+    defaults, scales = cell_scales(netlist)
+    body = inline(ROOT / "benches" / "column_front.inc", subcircuits(netlist))
+    circuit = f"""vdd vdd 0 {{vdd}}
+vsel sel_drv 0 {{vdd}}
+rsel sel_drv sel 200
+xfront vdd top bot column_front
+xcell top bot outp outn sel 0 bridge_cell
+{body}
+"""
+    first_vdd, first_temp = conditions[0]
+    setting = f"alter vdd dc = {first_vdd!r}\nalter vsel dc = {first_vdd!r}\noption temp = {first_temp!r}"
+    nominal = run_deck(f"Nominal bridge cell under the column's front\n{circuit}\n.control\n{setting}\nop\nprint all\n.endc\n.end\n",
+                    "cells_start", folder, header, netlist)
+    sources = {"vdd", "sel", "sel_drv"}
+    start = [f".nodeset v({name})={value!r}" for name, value in operating_point(nominal).items()
+             if name not in sources and "#" not in name]
+
+    control = []
+    for index, (vdd, temp) in enumerate(conditions):
+        control += [f"alter vdd dc = {vdd!r}", f"alter vsel dc = {vdd!r}", f"option temp = {temp!r}"]
+        for die, cells in enumerate(deviations):
+            for cell, chains in enumerate(cells):
+                if len(chains) != CHAINS or any(len(elements) != len(ELEMENTS) for elements in chains):
+                    raise BenchError(f"die {die}, cell {cell}: not {CHAINS} chains of {len(ELEMENTS)} deviations")
+                values = dict(defaults)
+                values.update({f"{name}{chain}": value for chain, elements in enumerate(chains, 1)
+                               for name, value in zip(ELEMENTS, elements)})
+                control += [f"alter @r.xcell.{name}[scale] = {scale_value(expression, values)!r}" for name, expression in scales.items()]
+                control += ["op", "let difference = v(outp) - v(outn)", "let drop = v(top) - v(bot)",
+                            f'echo "cell{index}_{die}_{cell} = $&difference"', f'echo "drop{index}_{die}_{cell} = $&drop"',
+                            "destroy all"]
+    newline = "\n"
+    deck = f"""Bridge cell differences of every die, each cell under the column's front
+{circuit}
+{newline.join(start)}
+
+.control
+{newline.join(control)}
+.endc
+.end
+"""
+    names = [f"{kind}{index}_{die}_{cell}" for kind in ("cell", "drop") for index in range(len(conditions))
+             for die in range(len(deviations)) for cell in range(CELLS)]
+    found = figures(run_deck(deck, "cells", folder, header, netlist), names)
+    lowest = min(value for name, value in found.items() if name.startswith("drop"))
+    if lowest < LOWEST_DROP_V:
+        raise BenchError(f"a cell had {lowest:.3g} V across it, so the bridge drive did not start")
+    return [[[found[f"cell{index}_{die}_{cell}"] for cell in range(CELLS)] for die in range(len(deviations))]
+            for index in range(len(conditions))]
+
+
+def die_offsets(folder, header_text, netlist, conditions, duties):
+    """Input offset (V) of each die at each (vdd, temp), whole, indexed [condition][die].
 
     Each die is a run of its own with its own seed, because the kit's mismatch gives every device
-    a model of its own, and twenty dies in one deck took gigabytes and parsed for minutes.
+    a model of its own, and twenty dies in one deck took gigabytes and parsed for minutes. The run
+    takes every condition in turn, which saves a parse of about a second a die and condition.
     """
     body = inline(ROOT / "benches" / "offset_die.inc", subcircuits(netlist))
     states = []
-    for state, (up, down) in enumerate(((0, 0), (1, 0), (0, 1))):
-        states.append(f"alter vqup dc = {'$&vdd_level' if up else '0'}")
-        states.append(f"alter vqdn dc = {'$&vdd_level' if down else '0'}")
-        states.append("op")
-        states.append("let balance = v(xdie.vp_in) - v(xdie.vp)")
-        states.append(f'echo "balance{state} = $&balance"')
+    for index, (vdd, temp) in enumerate(conditions):
+        states += [f"alter vdd dc = {vdd!r}", f"alter vwin dc = {vdd!r}", f"alter v.xdie.vsel dc = {vdd!r}", f"option temp = {temp!r}"]
+        for state, (up, down) in enumerate(((0, 0), (1, 0), (0, 1))):
+            states.append(f"alter vqup dc = {vdd * up!r}")
+            states.append(f"alter vqdn dc = {vdd * down!r}")
+            states.append("op")
+            states.append("let balance = v(xdie.vp_in) - v(xdie.vp)")
+            states.append(f'echo "balance{index}_{state} = $&balance"')
     deck = f"""Input offset of one die, a mismatch sample of its own
 vdd vdd 0 {{vdd}}
-.csparam vdd_level={{vdd}}
 vqup qup_src 0 dc 0
 rqup qup_src qup 1k
 vqdn qdn_src 0 dc 0
@@ -91,34 +232,35 @@ option noopiter
 .endc
 .end
 """
-    offsets = []
+    offsets = [[] for _ in conditions]
+    names = [f"balance{index}_{state}" for index in range(len(conditions)) for state in range(3)]
     for die in range(DIES):
-        header = folder / f"header{tag}_die{die}.spice"
+        header = folder / f"header_die{die}.spice"
         header.write_text(header_variant(header_text, mismatch_seed=MISMATCH_SEED + die))
-        found = figures(run_deck(deck, f"die{tag}_{die}", folder, header, netlist), ["balance0", "balance1", "balance2"])
-        zero, up, down = found["balance0"], found["balance1"], found["balance2"]
-        offsets.append(-(zero + duty * ((up + down) / 2 - zero)))
+        found = figures(run_deck(deck, f"die{die}", folder, header, netlist), names)
+        for index, duty in enumerate(duties):
+            zero, up, down = (found[f"balance{index}_{state}"] for state in range(3))
+            offsets[index].append(-(zero + duty * ((up + down) / 2 - zero)))
     return offsets
 
 
-def condition(folder, header_text, netlist, tag):
-    """Loop and noise parameters, die offsets and the bench figures at one supply and temperature."""
+def loop_and_noise(folder, header_text, netlist, tag):
+    """Loop and noise parameters of the model at one supply and temperature, and the window duty."""
     header = folder / f"header{tag}.spice"
     header.write_text(header_text)
     parameters, found = measure(folder, header, netlist, tag)
     noise_body = inline(ROOT / "benches" / "noise.sp", subcircuits(netlist))
     noise = figures(run_deck(noise_body, f"noise{tag}", folder, header, netlist), NOISE_FIGURES)
     parameters["noise_white_v"], parameters["flicker_corner_hz"] = noise_parameters(noise["density_1mhz_nv"], noise["density_10hz_nv"])
-
-    offsets = die_offsets(folder, header_text, netlist, found["duty"], tag)
     # The dies carry the whole offset, systematic part included, so the model adds none of its own.
     parameters["offset_v"] = 0.0
-    return parameters, offsets
+    return parameters, found["duty"]
 
 
-def population(seed=CELL_SEED, dies=DIES, sigma=CELL_SIGMA):
-    """Cell differences (V) of every die, drawn with a fixed seed."""
-    return numpy.random.default_rng(seed).normal(0.0, sigma, size=(dies, CELLS)).tolist()
+def sign_changes(cells, reference):
+    """Cells whose difference has the other sign than in reference, in %."""
+    pairs = [(value, other) for die, row in zip(cells, reference) for value, other in zip(die, row)]
+    return 100 * sum((value > 0) != (other > 0) for value, other in pairs) / len(pairs)
 
 
 def reads_by_cell(reads):
@@ -189,31 +331,46 @@ def hamming_distance(reads):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--split", choices=sorted(SPLITS), default="equal", help="share of a chain's spread in li1, mcon and via")
+    options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    header_text = header.read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    at_golden = math.isclose(vdd, GOLDEN["vdd"]) and math.isclose(temp, GOLDEN["temp"])
-    cells = population()
+    at_golden = math.isclose(vdd, GOLDEN[0]) and math.isclose(temp, GOLDEN[1])
 
-    parameters, offsets = condition(folder, header_text, netlist, "")
-    dies = list(zip(offsets, cells))
-    reads = run(folder, "reads", parameters, dies, READS, NOISE_SEED, noise=True)
+    # this condition first, then the golden one
+    conditions = [(vdd, temp)] if at_golden else [(vdd, temp), GOLDEN]
+    headers = [header_text] if at_golden else [header_text, header_variant(header_text, vdd=GOLDEN[0], temp=GOLDEN[1])]
+    measured = [loop_and_noise(folder, text, netlist, tag) for text, tag in zip(headers, ("", "_golden"))]
+    offsets = die_offsets(folder, header_text, netlist, conditions, [duty for _, duty in measured])
+    cells = cell_differences(folder, header, netlist, population(options.split), conditions)
+
+    parameters = measured[0][0]
+    reads = run(folder, "reads", parameters, list(zip(offsets[0], cells[0])), READS, NOISE_SEED, noise=True)
     if at_golden:
         golden = reads
     else:
-        golden_header = header_variant(header_text, vdd=GOLDEN["vdd"], temp=GOLDEN["temp"])
-        golden_parameters, golden_offsets = condition(folder, golden_header, netlist, "_golden")
-        golden = run(folder, "golden", golden_parameters, list(zip(golden_offsets, cells)), READS, NOISE_SEED + 1, noise=True)
+        # Only the golden read itself is compared, and a read's noise depends on the seed, the die
+        # and the read alone, so one read gives the same golden read as the first of 200.
+        golden = run(folder, "golden", measured[1][0], list(zip(offsets[1], cells[1])), 1, NOISE_SEED + 1, noise=True)
 
+    differences = numpy.array(cells[0])
     for name, value in printed(parameters).items():
         if name != "offset_uv":
             print(f"{name} = {value:.6g}")
     print(f"noise_white_nv = {parameters['noise_white_v'] * 1e9:.4g}")
     print(f"flicker_corner_hz = {parameters['flicker_corner_hz']:.4g}")
-    print(f"offset_mean_uv = {numpy.mean(offsets) * 1e6:.4g}")
-    print(f"offset_sigma_mv = {numpy.std(offsets, ddof=1) * 1e3:.4g}")
-    print(f"ber_pct = {error_rate(reads, cells, offsets):.4g}")
+    print(f"offset_mean_uv = {numpy.mean(offsets[0]) * 1e6:.4g}")
+    print(f"offset_sigma_mv = {numpy.std(offsets[0], ddof=1) * 1e3:.4g}")
+    print(f"cell_sigma_mv = {numpy.std(differences, ddof=1) * 1e3:.4g}")
+    print(f"cells_positive_pct = {100 * numpy.mean(differences > 0):.4g}")
+    print(f"cell_sign_changes_pct = {sign_changes(cells[0], cells[-1]):.4g}")
+    inputs = [[[cell + offset for cell in die] for die, offset in zip(cells[index], offsets[index])] for index in (0, -1)]
+    print(f"input_sign_changes_pct = {sign_changes(*inputs):.4g}")
+    print(f"ber_pct = {error_rate(reads, cells[0], offsets[0]):.4g}")
     print(f"undecided_pct = {undecided_share(reads):.4g}")
     print(f"flips_pct = {flip_rate(golden, reads, skip_first=at_golden):.4g}")
     print(f"ones_pct = {ones_share(reads):.4g}")

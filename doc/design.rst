@@ -126,6 +126,10 @@ Where the design departs from its plan
   the bench's supply and temperature, rather than a normal draw for each cell. A column shares
   one readout, and a die simulated at 1.8 V and 27 C and at another condition keeps its sample,
   so the flips are the circuit's own drift (doc/model.rst).
+* The key statistics draw each cell as the li1, mcon and via deviations of its four chains and
+  simulate its difference at each supply and temperature, rather than drawing one difference that
+  holds everywhere. The three elements have different temperature coefficients, so a cell's
+  difference drifts and can change sign on its own.
 * The noise row's figure leaves out the bridge. The bench feeds the Gm from the real cell, and
   benches/noise_split.py sorts the integrated noise by device into the row's part and the
   chains, switches and drive, which the error budget carries as terms of their own.

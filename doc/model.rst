@@ -75,24 +75,38 @@ At tt the model decides in 96 cycles at both signs and the circuit in 95 and 96.
 Key statistics
 --------------
 
-The keystats bench (benches/keystats.py) draws 320 cells at 2 mV sigma with a fixed seed, as 20
-dies of 16. Each die's readout offset is a mismatch sample of its own, simulated at the bench's
-supply and temperature, so the spread of the 20 offsets is the measured sigma and the systematic
-offset is part of every die's figure. Each die's column is read 200 times in the model, with
-fresh noise each read. The bench prints
+The keystats bench (benches/keystats.py) draws 320 cells with a fixed seed, as 20 dies of 16, and
+simulates each cell's difference at the bench's supply and temperature. A cell is drawn as twelve
+deviations, the li1, mcon and via of each of its four chains, which bridge_cell takes as the
+parameters ``dl1`` to ``dv4`` (``d1`` to ``d4`` still scale a whole chain, which is how the other
+benches apply an input). Each cell sits selected under a column's front, that is the host bias,
+bias mirrors, references and bridge drive of benches/column_front.inc, and its difference is read
+after its output switches with the kit's resistor models. The 15 idle cells of a column carry no
+current and are left out. The spread is 2 mV sigma of the difference at 1.8 V and 27 C. One chain
+gives 99.8 mV of difference per unit deviation there, so a whole chain has a sigma of 1.00 %.
+
+Each die's readout offset is a mismatch sample of its own, simulated at the bench's supply and
+temperature, so the spread of the 20 offsets is the measured sigma and the systematic offset is
+part of every die's figure. Each die's column is read 200 times in the model, with fresh noise
+each read. The bench prints
 
 * ``ber_pct``, decided reads whose bit differs from the sign of the cell plus its die's whole
   offset, as a share of decided reads,
 * ``undecided_pct``, reads that reach 511 cycles, as a share of all reads,
 * ``flips_pct``, decided reads that differ from the cell's golden read, its first read at 1.8 V
   and 27 C, leaving out cells whose golden read is undecided. At any other supply or temperature
-  the bench simulates the same 20 mismatch samples (the same seeds) at 1.8 V and 27 C too, so a
-  flip is the circuit's drift and noise, not a fresh draw,
+  the bench simulates the same cells and the same 20 mismatch samples (the same seeds) at 1.8 V
+  and 27 C too, so a flip is the drift of the bridge and of the readout, or noise, not a fresh
+  draw,
 * ``ones_pct`` and ``hamming_bits``, the share of ones and the mean Hamming distance between the
-  first keys of different dies.
+  first keys of different dies,
+* ``cell_sigma_mv`` and ``cells_positive_pct``, the spread and the share of positive cells of the
+  simulated differences,
+* ``cell_sign_changes_pct`` and ``input_sign_changes_pct``, the cells whose difference, and whose
+  difference plus its die's offset, has the other sign than at 1.8 V and 27 C.
 
-signoff runs it at tt, 1.8 V and 27 C for the bit error rate and the undecided cells, and at the
-four corners of 1.62 to 1.98 V and -40 to 85 C for the flips.
+signoff runs it at tt, 1.8 V and 27 C for the bit error rate, the undecided cells and the share
+of ones, and at the four corners of 1.62 to 1.98 V and -40 to 85 C for the flips.
 
 Note that a cell needs some 18 uV to decide within 511 cycles, while the input noise after the
 cascaded averaging of a long conversion is about 5 uV by hand estimate: the 16.1 nV/rtHz white
@@ -101,6 +115,75 @@ corner adds about 3 uV from 1 Hz up to the 40 kHz of a 25 us conversion. Cells c
 zero to be decided wrongly therefore mostly end undecided, and the bit error rate stays far below
 the undecided share. The test with doubled noise starts from four times the measured density for
 that reason.
+
+Spread among li1, mcon and via
+------------------------------
+
+The kit gives li1, mcon and via no mismatch, so how a chain's spread divides among them is our
+assumption. We give each element a third of the chain's variance. Each carries about a third of
+the chain's resistance (697, 651 and 648 Ohm at 27 C), and nothing in the kit tells whether the
+line width of the li1, the 70 contacts or the 144 vias varies most, so equal shares are the
+neutral choice.
+
+The split matters because the elements drift apart with temperature. The kit gives li1
+6.0e-4/K, mcon 1.07e-3/K with -5.3e-6/K^2, and via 1.08e-3/K. Note that ngspice ignores the
+models' tref of 30 C, so the coefficients count from 27 C. From 27 C to -40 C li1 keeps 95.8 % of
+its resistance, mcon 90.5 % and via 92.7 %. A cell whose li1 and via deviations cancel at 27 C is
+left with a difference at -40 C, and the known-answer case of tests/test_keystats.py goes from
++26 uV to -32 uV. With all the spread in via, every cell's difference scales alike with temperature
+and none can change sign. The drift that does not scale comes from the differences between the
+elements' coefficients (at -40 C li1 keeps 3.1 points more than via and 5.3 more than mcon), so it
+is largest when the spread sits evenly on elements that drift apart.
+
+The keystats runs below (model) differ only in the split. Every split scales the same normal
+draw, and the figures are the cells whose difference changes sign between 1.8 V, 27 C and -40 C or 85 C
+(the same at both supplies), and the flips at the four crossings. The equal split's figures come
+from ``signoff sim signoff/keyread.toml keystats --corner tt --at vdd=1.62,1.98 --at temp=-40,85``,
+the other two from ``make keystats-splits`` (outside CI), all on this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Split of a chain's variance (li1, mcon, via)
+     - sign changes at -40 C
+     - sign changes at 85 C
+     - flips at 1.62 V, -40 C
+     - flips at 1.98 V, -40 C
+     - flips at 1.62 V, 85 C
+     - flips at 1.98 V, 85 C
+   * - a third each (assumed)
+     - 0.94 %
+     - 0.63 %
+     - 0.18 %
+     - 0 %
+     - 0 %
+     - 0 %
+   * - via only
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0 %
+   * - li1 heavy (two thirds, one sixth, one sixth)
+     - 0.94 %
+     - 0.31 %
+     - 0.31 %
+     - 0.32 %
+     - 0 %
+     - 0 %
+
+A bit follows the sign of its cell plus its die's offset, so a cell that changes sign flips only
+if its die's offset is smaller than its drift, and a cell far from zero can flip when the offset
+brings it near its threshold. With equal shares the five cells that change sign all sit on
+dies whose offsets keep them on one side, and the 0.18 % at 1.62 V and -40 C comes from a cell of
++462 uV on a die of -379 uV, which the drift of the bridge takes from 83 uV above its threshold to
+15 uV below it. With two thirds in li1 a cell 20 uV below its threshold at 1.8 V and 27 C moves
+43 uV above it at -40 C and flips in every read. Over the cells, apart from a common scale, the
+differences move by 44 uV rms from 27 C to -40 C and 23 uV rms to 85 C with equal shares. The
+flips of this small population hang on one or two cells either way, so the table gives the size
+of the effect, about a third of a percent at most, not a yield.
 
 Error budget
 ------------

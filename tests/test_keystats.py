@@ -1,4 +1,7 @@
 import importlib.util
+import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +18,7 @@ from model import harness  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "keystats"
 TYPICAL = ROOT / "tests" / "cases" / "model" / "typical.params"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def parameters(**changes):
@@ -146,3 +150,97 @@ def test_parameter_reader_matches_the_model():
     for name in ("garbled.params", "missing.params", "unknown.params"):
         with pytest.raises(harness.HarnessError):
             harness.read_parameters(ROOT / "tests" / "cases" / "model" / name)
+
+
+# The bridge cells' draw
+
+def test_element_sigmas_known_answer():
+    # 2 mV over two times 0.0998 V is a chain sigma of 1.002 %, of a 1996.2 Ohm chain
+    li1, mcon, via = keystats.element_sigmas("equal")
+    assert li1 == pytest.approx(0.01002 * math.sqrt(1 / 3) * 1996.2 / 697.2, rel=1e-3)
+    assert mcon == pytest.approx(0.01002 * math.sqrt(1 / 3) * 1996.2 / 651.0, rel=1e-3)
+    assert keystats.element_sigmas("via_only") == pytest.approx([0, 0, 0.01002 * 1996.2 / 648.0], rel=1e-3)
+
+
+@pytest.mark.parametrize("split", sorted(keystats.SPLITS))
+def test_every_split_keeps_the_chain_sigma(split):
+    weights = [ohms / sum(keystats.ELEMENT_OHMS) for ohms in keystats.ELEMENT_OHMS]
+    chain = math.sqrt(sum((weight * sigma) ** 2 for weight, sigma in zip(weights, keystats.element_sigmas(split))))
+    assert 2 * keystats.CHAIN_SENSITIVITY_V * chain == pytest.approx(keystats.CELL_SIGMA, rel=1e-9)
+
+
+def test_population_is_one_draw_scaled_by_the_split():
+    equal, heavy = keystats.population("equal"), keystats.population("li1_heavy")
+    assert len(equal) == keystats.DIES and len(equal[0]) == 16 and len(equal[0][0]) == 4
+    ratio = [heavy_sigma / equal_sigma for heavy_sigma, equal_sigma in
+             zip(keystats.element_sigmas("li1_heavy"), keystats.element_sigmas("equal"))]
+    for element in range(3):
+        assert heavy[3][7][2][element] == pytest.approx(equal[3][7][2][element] * ratio[element], rel=1e-12)
+    assert keystats.population("equal") == equal
+    assert all(chain[0] == 0 and chain[1] == 0 for die in keystats.population("via_only") for cell in die for chain in cell)
+
+
+def test_sign_changes_in_both_orders():
+    warm = [[1e-6, -2e-6, 3e-6, -4e-6]]
+    cold = [[-1e-6, -2e-6, 3e-6, 4e-6]]
+    assert keystats.sign_changes(warm, cold) == pytest.approx(50)
+    assert keystats.sign_changes(cold, warm) == pytest.approx(50)
+    assert keystats.sign_changes(warm, warm) == 0
+
+
+def test_cell_scales_of_the_schematic():
+    defaults, scales = keystats.cell_scales(ROOT / "tests" / "cases" / "keystats" / "no_netlist.spice")
+    values = {**defaults, "dl1": 0.05, "dv2": -0.02}
+    assert keystats.scale_value(scales["r1l"], values) == pytest.approx(1.05)
+    assert keystats.scale_value(scales["r1c"], values) == pytest.approx(70)
+    assert keystats.scale_value(scales["r2v"], values) == pytest.approx(144 * 0.98)
+    assert len(scales) == 12
+
+
+def test_cell_without_element_parameters_fails():
+    with pytest.raises(keystats.BenchError):
+        keystats.cell_scales(CASES / "old_cell.spice")
+
+
+@pytest.mark.parametrize("expression", ["70*(1+d1", "70*(1+dq1)", "__import__('os')", "70/(d1)"])
+def test_garbled_scale_fails(expression):
+    with pytest.raises(keystats.BenchError):
+        keystats.scale_value(expression, {"d1": 0.0})
+
+
+def cancelling_cell():
+    chains = [[0.0] * 3 for _ in range(4)]
+    for line in (CASES / "cancelling_cell.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            fields = line.split()
+            chains[int(fields[0]) - 1] = [float(field) for field in fields[1:]]
+    return chains
+
+
+@pytest.fixture
+def kit_run(tmp_path, monkeypatch):
+    if not KIT.is_file():
+        pytest.fail(f"the kit's models are not at {KIT}")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    # The tt section of the kit's library, its includes made absolute, parses in a fraction of the
+    # time that a .lib call takes.
+    section = re.search(r"(?ms)^\.lib tt\n(.*?)^\.endl tt", KIT.read_text())
+    if not section:
+        pytest.fail(f"{KIT} has no tt section")
+    lines = [re.sub(r"^\.include (\S+)", lambda match: f".include {KIT.parent / match.group(1)}", line)
+             for line in section.group(1).splitlines()]
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(lines + [".option seed=1 reltol=1e-4", ".temp 27", ".param vdd=1.8"]) + "\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* the cells come from circuits/\n")
+    return tmp_path, header, netlist
+
+
+def test_cell_whose_li1_and_via_cancel_turns_over_when_cold(kit_run):
+    folder, header, netlist = kit_run
+    nominal = [[0.0] * 3 for _ in range(4)]
+    warm, cold = keystats.cell_differences(folder, header, netlist, [[cancelling_cell()] + [nominal] * 15], [(1.8, 27.0), (1.8, -40.0)])
+    assert 15e-6 < warm[0][0] < 40e-6
+    assert -48e-6 < cold[0][0] < -20e-6
+    assert max(abs(value) for value in warm[0][1:] + cold[0][1:]) < 1e-9

@@ -1,0 +1,1 @@
+* no bridge_cell here, so the schematic's is used
