@@ -88,7 +88,8 @@ Performance
 
 Every figure below comes from the clean-clone CI run of 2026-12-21 (``.ci/run``, which runs
 ``signoff run`` on signoff/keyread.toml, gm.toml and int1.toml, build/signoff/keyread/spec/table.md
-of that run) unless the text names a make target that runs outside CI. Source says what was simulated. "Extracted core" means the Gm
+of that run) unless the text names a make target that runs outside CI or the source names
+other runs. Source says what was simulated. "Extracted core" means the Gm
 cell and int1 as netlists extracted from their layouts (wiring capacitance, no resistance) and
 every other block as its schematic with estimated wire loads and junction areas, which signoff
 labels "schematic" in its table, and "schematic" means a bench with neither of them. "Model"
@@ -184,17 +185,17 @@ parentheses.
      - at most 0.5 %
      - 0 %
      - tt
-     - model
+     - model, keystats runs of Key statistics
    * - Bit flips against a golden read at 1.8 V and 27 C (model) (stretch)
      - at most 3 %
-     - 0 %
-     - 1.62 and 1.98 V, -40 and 85 C
-     - model
+     - 0.1794 % (0 to 0.1794 %)
+     - 1.62 V, -40 C
+     - model, keystats runs of Key statistics
    * - Cells left undecided after 511 cycles (model) (stretch)
      - at most 1 %
-     - 0.2562 %
+     - 0.3234 %
      - tt
-     - model
+     - model, keystats runs of Key statistics
    * - Failed checks of the self-checking logic bench
      - at most 0
      - 0
@@ -241,10 +242,10 @@ parentheses.
      - every corner
      - extracted core
    * - Share of ones over 320 cells and 200 reads each (model, offsets from the circuit)
-     - at least 30, at most 70 %
-     - 42.04 %
+     - at least 39.4, at most 59.4 %
+     - 47.33 %
      - tt
-     - model
+     - model, keystats runs of Key statistics
    * - Correct bit of cell 1 at -2 mV, converted after cell 0 at +8 mV (transistors)
      - at least 1
      - 1
@@ -447,58 +448,89 @@ run). Cs/Ci and Cff/Ci are 0.5 at every corner.
 Key statistics
 --------------
 
-The keystats bench (model, CI run) reads 20 dies of 16 cells drawn at 2 mV sigma, 200 times each.
-Each die's readout offset is a mismatch sample of its own simulated at the bench's supply and
-temperature. At tt, 1.8 V and 27 C the 20 offsets have a mean of -104 uV and a sigma of
+The keystats bench (model) reads 20 dies of 16 cells, 200 times each. Each cell is drawn as the
+li1, mcon and via deviations of its four chains, a third of a chain's variance in each element
+and 2 mV sigma of difference in all, and its difference is simulated with the kit's resistor
+models at the bench's supply and temperature. Each die's readout offset is a mismatch sample of
+its own simulated at the same condition. The figures of this section come from the keystats runs
+made after the cells were given their own elements, not from the CI run:
+``signoff sim signoff/keyread.toml keystats --corner tt --at vdd=1.8 --at temp=27`` and the same
+with ``--at vdd=1.62,1.98 --at temp=-40,85``. At 1.8 V and 27 C the 320 differences have a sigma of
+1.93 mV and 49.4 % of them are positive, the 20 offsets have a mean of -104 uV and a sigma of
 0.399 mV, and the input noise is 16.1 nV/rtHz white with a flicker corner of 4.25 kHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 15 15 15 15 16
+   :widths: 20 12 12 12 12 16 16
 
    * - Condition
      - bit errors
      - flips
      - undecided
      - ones
+     - cells changing sign
      - VFS
    * - 1.8 V, 27 C
      - 0 %
      - 0 %
-     - 0.26 %
-     - 42.0 %
+     - 0.32 %
+     - 47.3 %
+     -
      - 6.00 mV
    * - 1.62 V, -40 C
      - 0 %
-     - 0 %
-     - 0.09 %
-     - 42.1 %
+     - 0.18 %
+     - 0.43 %
+     - 46.8 %
+     - 0.94 %
      - 4.82 mV
    * - 1.98 V, -40 C
      - 0 %
      - 0 %
-     - 0.10 %
-     - 42.1 %
+     - 0.62 %
+     - 46.9 %
+     - 0.94 %
      - 5.14 mV
    * - 1.62 V, 85 C
      - 0 %
      - 0 %
-     - 0.20 %
-     - 42.1 %
+     - 0.75 %
+     - 47.2 %
+     - 0.63 %
      - 6.32 mV
    * - 1.98 V, 85 C
      - 0 %
      - 0 %
-     - 0.21 %
-     - 42.1 %
+     - 0.25 %
+     - 47.4 %
+     - 0.63 %
      - 6.66 mV
 
-The share of ones follows the draw of cells, 43.4 % of which are positive. The mean Hamming
-distance between the first keys of two dies is 7.76 bits of 16 at tt (190 pairs), against 8 for
-independent bits. No cell in the population changed its bit between 1.8 V, 27 C and any other
-condition. A die's offset moves by 21 uV at most between 1.8 V, 27 C and the corners of the range
-(1 to 2 uV on average), and apart from one cell at 13.6 uV, which is mostly undecided, every cell
-lies at least 58.7 uV from its threshold (the die logs of the same CI run).
+The share of ones follows the draw of cells, less about 2 points for the dies' mean offset of
+-0.10 mV. The mean Hamming distance between the first keys of two dies is 8.09 bits of 16 at tt
+(190 pairs), against 8 for independent bits.
+
+A bit is the sign of its cell's difference plus its die's offset, so it flips when that sum
+crosses zero between 1.8 V, 27 C and another condition, or when the noise decides a cell close to
+zero differently. Three things move the sum:
+
+* the bridge itself. li1 drifts by 6.0e-4/K and mcon and via by about 1.07e-3/K, so apart from a
+  common scale the cells' differences move by 44 uV rms from 27 C to -40 C and by 23 uV rms to
+  85 C. Three cells (0.94 %) change sign on their own at -40 C and two (0.63 %) at 85 C.
+* the common scale, 0.973 at 1.62 V and -40 C to 1.023 at 1.98 V and 85 C, which follows the drop
+  across the cell while the offset does not scale with it.
+* the readout offset, which moves by 21 uV at most between 1.8 V, 27 C and the corners of the
+  range (the die logs of the same runs).
+
+None of the five cells that change sign flips, because its die's offset is larger than its own
+drift and keeps the sum on one side. Every flip comes from one cell at 1.62 V and -40 C. Cell 6
+of die 11 reads +462 uV against its die's offset of -379 uV, 83 uV above its threshold at 1.8 V
+and 27 C. The bridge's drift of -98 uV takes it 15 uV below its threshold, and 114 of its 200
+reads flip, 0.18 % of the decided reads. At 1.98 V and -40 C the same cell ends 8 uV above its
+threshold and mostly undecided. With one deviation for a whole chain, as before, no cell could
+change sign and the flips were 0 % at every condition. How the flips depend on the split of a
+chain's spread among li1, mcon and via is given in the model description (Loop model, key
+statistics and error budget, section Spread among li1, mcon and via).
 
 Logic
 -----
