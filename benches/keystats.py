@@ -226,6 +226,9 @@ rwin win_src win 1k
 xdie vdd qup qdn win offset_die
 {body}
 
+* KLU steps gmin at a little over half the CPU of the default solver, with the same balances
+.option klu
+
 .control
 option noopiter
 {chr(10).join(states)}

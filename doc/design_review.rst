@@ -217,19 +217,35 @@ unless a row names another run.
        cell's difference at every supply and temperature, so no difference could change sign with
        temperature and the flips figure was 0 % by construction.
      - serious
-     - @R25FIX@
-     - @R25COV@
+     - Each chain of bridge_cell takes its own li1, mcon and via deviations (dl, dm, dv) beside
+       the whole-chain d1 to d4. keystats draws the twelve deviations of every cell, a third of a
+       chain's variance each (2 mV sigma of difference in all), and takes every cell's difference
+       from an ngspice run of the cell under the column's front (host bias, mirrors, references
+       and bridge drive) at the bench's supply and temperature and at 1.8 V, 27 C. With the
+       assumed split 0.94 % of the cells change sign at -40 C and 0.63 % at 85 C, and the flips
+       figure is 0.18 % at 1.62 V, -40 C (keystats runs, model). A via-only and a li1-heavy split
+       are recorded beside it in doc/model.rst (``make keystats-splits``).
+     - bit_flips at the four corners of the range, and the known-answer test in
+       tests/test_keystats.py (li1 +5 % and via -5.46 % in one chain read +26.0 uV at 27 C and
+       -32.1 uV at -40 C through ngspice)
    * - R26
      - The model was compared with the transistors at +-0.5 mV only, and it had no clipping of
        y1 or y2.
      - minor
-     - @R26FIX@
-     - @R26COV@
+     - The model clips y1 at int1's output limit, which its loop bench measures at each corner.
+       int2's limit is left out, since once |y2| passes Vq the quantizer no longer depends on it
+       (doc/model.rst). ``make model-range`` at tt: 216 and 213 cycles in the model against 211
+       and 214 in the transistors at +-0.1 mV, 28 against 29 at +-8 mV, every bit right.
+     - model_agreement at every corner (+-0.5 mV), and the recorded ``make model-range`` run
+       outside CI
    * - R27
      - key_balance's bounds of 30 to 70 % sat lopsided about the draw's 43.4 % of positive cells,
        so a +1 mV readout offset passed.
      - minor
-     - @R27FIX@
+     - With the new draw 158 of the 320 cells (49.4 %) are positive. A readout offset common to
+       every die moves the share by about 19 points a millivolt, so the bounds are 39.4 to 59.4 %,
+       which about 0.5 mV reaches while the dies' own offsets and the noise move it by 2 points.
+       The planted DAC fault takes the share to about 4.5 %.
      - key_balance at tt, and the planted DAC fault that it catches
    * - R28
      - gm_headroom read the common mode of vgp and vgn, while each side's cascodes see their own

@@ -19,8 +19,13 @@ k = Gm (T/2) / Cint the rise of y1 in half a cycle per volt of input, each risin
    samples this y1 at the falling edge.
 
 The leak a = exp(-k / A_dc) comes from int1's DC gain A_dc through the Gm cell (y1 over vin).
-While int_rst is high both integrators and q are held at zero. VFS is then
-I_dac T_window / (Gm T), as in the circuit.
+After each step y1 is held within +-Y1max, int1's output limit, which the loop bench finds 20 mV
+either side of the balance (1.794 V at tt). While int_rst is high both integrators and q are held
+at zero. VFS is then I_dac T_window / (Gm T), as in the circuit.
+
+int2's output limit is not modelled. Once |y2| passes Vq the quantizer's output no longer depends
+on y2, and in a conversion y2 turns back only when q does, so its limit moves no decision. The
+comparison below beyond full scale, where y2 runs furthest, bears this out.
 
 Noise is a seeded draw, one normal value a half cycle for the white part (variance S_w / T) and a
 sum of 13 first-order processes, two a decade from 1 Hz to 1 MHz, for the flicker part
@@ -73,6 +78,38 @@ At each corner the model bench converts +0.5 mV and -0.5 mV in the model and in 
 (extracted Gm and int1, every other block as schematic), and prints ``agree_pct``, the larger of
 the two relative differences in decision cycles. The figures of the CI run are in the datasheet.
 At tt the model decides in 96 cycles at both signs and the circuit in 95 and 96.
+
+``make model-range`` runs the same comparison outside CI at +-0.1 mV, near the smallest inputs
+that the key statistics rest on, and at +-8 mV, beyond the 6 mV full scale. Its run at tt
+(signoff sim, Gm cell and int1 extracted from the mirrored layouts by signoff, every finger a
+device, before the merged extraction) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Model (cycles)
+     - Transistors (cycles)
+     - Difference
+   * - +0.1 mV
+     - 216
+     - 211
+     - 2.4 %
+   * - -0.1 mV
+     - 213
+     - 214
+     - 0.5 %
+   * - +8 mV
+     - 28
+     - 29
+     - 3.4 %
+   * - -8 mV
+     - 28
+     - 29
+     - 3.4 %
+
+Every bit was right in both. One cycle in 211 at 0.1 mV stands for about 1 uV of input, so the
+model tracks the small inputs as closely as the row's +-0.5 mV.
 
 Key statistics
 --------------
