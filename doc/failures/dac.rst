@@ -58,3 +58,16 @@ every corner, and it never measured the full scale. The window has since moved
 to between 19.8 and 22.1 ns over the corners. The bench now runs one cycle of
 the clock generator before its bisections, takes the duty from it, and prints
 ``vfs_mv`` from the +1 and -1 balances.
+
+The window of the corner at eight times the CPU
+-----------------------------------------------
+
+The dac bench took its window as a fixed pulse of the tt clock generator at every corner. Driving
+the DAC from the clock generator itself for the whole run gave the corner's window but took about
+100 s of CPU a run against 13 s, and the bench runs 30 mismatch samples. The bench now runs the
+clock generator for one cycle, measures its window, and repeats that window from a pulse source
+in the main transient, with the clock stopped (21.7 ns at ss and 22.1 ns at ff against 21.0 ns at
+tt). The main transient was also cut from ten cycles to seven. With the clock generator in the
+netlist it still took about 48 s, so the 30 mismatch samples of the common-mode charge moved to
+the offset bench, which already draws them with the corner's window: the worse state's DC
+common-mode current times the window (signoff sim, tt).

@@ -55,3 +55,12 @@ and int2_loop on that variant, through crossings/crossings.toml at all six corne
 not kept. The shortfall is an incomplete transfer of Cs, which scales the sampled path's
 coefficient by 0.995 and moves no decision (the +-0.25 mV conversions at that crossing decide
 correctly, doc/crossings.rst). It stands in signoff/pending with its figure.
+
+Switch-resistance sweep at ten minutes a run
+--------------------------------------------
+
+The int2_step bench took about 400 s of CPU at tt, nearly all of it in the DC sweep of the y1
+switches' on-resistance. With phi1 held and the comparators latched, every one of its 66 points
+failed plain Newton and fell back to gmin stepping, and holding int2 in reset or raising the
+iteration limit did not change that. KLU factors each gmin step far faster, and the same sweep
+took 117 s with the same worst resistance (0.398 kOhm at tt), so the bench uses KLU.
