@@ -83,6 +83,7 @@ let lo = 0
 let hi = 0
 let mid = 0
 let span = 0
+let past = 0
 let last = 0
 let k = 0
 let state = 0
@@ -103,11 +104,14 @@ while state < 3
   let dac_common[state] = i(vdacn) + i(vdacp)
   alter @eservo[gain] = 0
 
-  * Both ends of the bracket in one sweep, so the second starts from the first's solution
+  * Both ends of the bracket in one sweep, so that each point starts from the last one's
+  * solution. The sweep runs in half steps to a quarter step past hi, because with a whole step
+  * rounding can leave it a single point.
   let lo = guess - 0.1e-6
   let hi = guess + 0.1e-6
-  let span = hi - lo
-  dc vstim $&lo $&hi $&span
+  let span = (hi - lo) / 2
+  let past = hi + span / 4
+  dc vstim $&lo $&past $&span
   let y1_ends = v(y1p) - v(y1n)
   let last = length(y1_ends) - 1
   if y1_ends[0] > 0
