@@ -64,3 +64,9 @@ A charge tolerance of 1e-13 C in place of 1e-14 took the time points a cycle dow
 but the +-0.25 mV conversions at tt decided in 143 and 149 cycles, and 1e-12 gave 142 and 212
 (every bit right, except that 212 is past the row's 200). int1 integrates about 6 fC a cycle at
 0.25 mV, so a tolerance of that order no longer holds the integral. The deck keeps the default.
+
+A step limit of 5 ns and of 25 ns in place of 2 ns gave 134 and 135, and 135 and 135 cycles at
++-0.25 mV and tt, with 5.3 to 5.6 s of CPU a cycle against 4.7 s for 2 ns in an earlier run on the
+same loaded machine (signoff sim, two conversions at a time beside other work). The saving, if
+any, was below the spread that the machine's load gives, so the deck keeps 2 ns.
+

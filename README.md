@@ -102,7 +102,7 @@ and each must make its row fail.
 | Patch | Slip | Caught by |
 |---|---|---|
 | gm_inputs_crossed | the Gm inputs swapped at the column | loop_polarity (keyread) |
-| dac_down_source_crossed | the DAC's -1 source switch wired to vgp, which moves the offset that the model takes to about -3.1 mV (ones fall to 2.5 %) | key_balance, the model's share of ones (keyread) |
+| dac_down_source_crossed | the DAC's -1 source switch wired to vgp, which moves the offset that the model takes to about -3.1 mV (ones fall to about 4.5 %) | key_balance, the model's share of ones (keyread) |
 | threshold_off_by_one | the logic's threshold at 383 | logic_failures (keyread) |
 | gm_layout_unit_crossed | one input unit of the Gm pair drawn on the wrong side | LVS (gm) |
 | int1_layout_pair_drain_crossed | a drain of int1's pair wired to the other side | LVS (int1) |
@@ -169,28 +169,36 @@ The test command is `make test`.
 
 ## Simulation time
 
-The whole-circuit conversion has 845 MOS transistors (counted in the netlist of the CI run, kit
-cells and the extracted Gm cell and int1 included), runs the logic in Icarus through d_cosim, and
-stops at the flag. decide prints its CPU seconds per simulated clock cycle (`cpu_per_cycle_s`),
-settling cycles included.
+The whole-circuit conversion has 699 MOS transistors (kit cells included, with the Gm cell and
+int1 from the merged extraction), runs the logic in Icarus through d_cosim, and stops at the flag.
+decide prints its CPU seconds per simulated clock cycle (`cpu_per_cycle_s`), settling cycles
+included.
 
-| Run | tt | ss | ff |
-|---|---|---|---|
-| last CI run, all 8 cores busy, +0.25 mV and -0.25 mV | 3.63 and 3.74 s | 3.51 and 4.11 s | 3.44 and 3.74 s |
-| +2 mV, three conversions at once on the machine | 4.15 s | | |
+@SIMTABLE@
 
-The last clean-clone `.ci/run` took 1825 s of wall time on 8 cores, 1560 s of it in the keyread
-spec check and 128 s in its planted faults. Two clean-clone runs of the same circuits and benches
-earlier that day took 2165 s and 1761 s with the same row figures, so CI lands near its 30-minute
-aim, on one side or the other. The spec check is bound by CPU, and about two thirds of it goes
-into whole-circuit conversions: the eight decide runs (4,220 s of run time in the last run), the
-model bench's six conversions at +-0.5 mV (two at a time in each of its three runs, 2,180 s of
-wall time) and the polarity and two-cell runs. The keystats bench takes about 1,500 s over its
-five runs and the offset bench's 30 samples 1,040 s. A conversion at reltol 2e-3 took 45 % less
-CPU a cycle, but moved the +0.25 mV decision at tt from 135 to 141 cycles and the ff ones by up to
-4, so the conversion deck stays at 1e-3 (doc/failures/decide.rst). signoff starts runs in the
-order of their rows, locked rows first, so the model and keystats runs start once the decide and
-offset runs have freed their workers.
+CI's CPU is held to at most 250 times what the CPU reference deck (`cpu-reference`, a 31-stage
+ring of kit inverters in ngspice) takes on the same idle machine, so that CI also finishes within
+two hours on a 2-core machine. @CPURECORD@
+
+Four changes brought the CPU down from about 580 times the reference:
+- KLU in place of the default sparse solver in the conversion deck, the offset bench, the key
+  statistics' die runs, int2_step, power_up and clockgen. A conversion gives the same time points
+  and cycles for a third less CPU (doc/failures/decide.rst), and int2_step's switch sweep, a
+  gmin-stepped op at every point, runs three times faster (doc/failures/int2.rst).
+- The project's own extraction of the Gm cell and int1 with the fingers of each device merged
+  (`make extract`): 154 and 96 fingers become 58 and 46 devices.
+- Sign-off runs four simulations at a time (`CHECK_JOBS` in the Makefile). The reference deck took
+  42 s of CPU alone and 52 to 64 s beside six to nine other simulations on an eight-core machine.
+- Shorter block benches: the offset bench's window transient and bracket, the Gm floor sweep in
+  5 mV steps, the comparator bench at a 0.25 ns step limit, the DAC bench's seven cycles with the
+  common-mode charge samples moved into the offset bench, and the key statistics reading both
+  conditions of a die in one run.
+
+A looser charge tolerance (1e-13 or 1e-12 C) moved the +-0.25 mV decisions at tt to 143 and 149,
+and 142 and 212 cycles, and a step limit of 5 or 25 ns in place of 2 ns moved them by a cycle with
+no saving that stood out from the machine's load, so neither was kept (doc/failures/decide.rst). Of the 14.5 cycles before the
+release in every conversion, eight are the logic's settle count and about four its synchronisers,
+so the bench's own reset and start could save only two, and they stay as they are.
 
 ## Folders
 
