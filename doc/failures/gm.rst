@@ -52,3 +52,29 @@ row, and 0.610 mS at ss, -40 C with res low. The spread is 1.7 to 1, more than t
 so no centring of the tail current meets both ends. The full scale follows the same gm/Id and stays
 in its range (5.3 to 7.0 mV), and the noise row holds, so the crossing stands in signoff/pending
 with its figure. A tail current that tracks absolute temperature would close it.
+
+Between -40 and 85 C the pair's gm/Id falls roughly as the square root of absolute temperature
+(0.0527, 0.0464 and 0.0425 mS per uA of ib_gm at ss, tt and ff in gm_alone). Three biases were
+tried on a copy of the project, with gm_alone on the extracted Gm at tt, ss, ff and the three
+crossings (``signoff sim crossings/crossings.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias of the Gm's tail
+     - Result
+   * - all of ib_gm from the host, tail centred anew
+     - the spread of 1.7 to 1 is wider than the row's 1.67 to 1, so no centring meets both ends
+   * - all of ib_gm from a constant-gm core (1:4 low-threshold PMOS in weak inversion over
+       17 kOhm of high_po, with a start-up branch)
+     - the core's current ran from 0.67 to 1.40 times its tt value between ss and ff, twice the
+       swing that the pair needs
+   * - half from the host and half from the same core, ib_dac 6 % higher to hold the full scale
+     - 0.398 mS at hot_fast and 0.587 mS at cold_slow (0.493 at tt), every block row met at the six
+       corners, but power-up grows from 0.91 to 3.2 us at ss and the Gm floor rises by 38 mV at ff,
+       which leaves the gm_headroom row an estimated 35 mV
+
+The third bias mends the row in the block benches. It has not yet run in the whole-circuit
+benches (decide, model and keystats, and the crossings' decisions), so it is not in the design,
+and the row stays in signoff/pending with the figure of the design as it is.
+

@@ -64,3 +64,27 @@ switches' on-resistance. With phi1 held and the comparators latched, every one o
 failed plain Newton and fell back to gmin stepping, and holding int2 in reset or raising the
 iteration limit did not change that. KLU factors each gmin step far faster, and the same sweep
 took 117 s with the same worst resistance (0.398 kOhm at tt), so the bench uses KLU.
+
+At hot_fast the phi2 loop crossed at 45.6 MHz against 64.5 MHz at tt, and the tail of y2 fell
+with a time constant of 3.3 ns, where 0.1 % in the 20 ns left of phi2 asks for about 2.7 ns. Two
+more changes were tried on a copy of the project (int2_step and int2_loop, schematic, through
+crossings/crossings.toml at the six corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Settling error at hot_fast
+     - Result
+   * - 3 uA more into ib_int2 from an ideal source in a copy of the deck
+     - 0.09 %
+     - just inside, but a current that rises with temperature is only 0.95 of its tt value there,
+       so tt would need a quarter more current, with the 90 uA tail's loss of margin
+   * - every capacitor a 7 x 7 um unit (Ci 0.2 pF, Cs and Cff 0.1 pF), CMFB sensing devices 2/0.5
+     - 0.017 % (0.069 % at ff)
+     - phi2 loop at 96.6 MHz at tt, common-mode margin 55.3 degrees at tt
+
+The halved capacitors mend the row in the block benches, and the steps through Cff and Cs fall by
+0.7 % as the strays weigh more. The change has not yet run in the whole-circuit benches, so it is
+not in the design, and the row stays in signoff/pending.
+
