@@ -28,10 +28,10 @@ under [doc/failures](doc/failures).
 
 ## Results
 
-Every figure below comes from the last clean-clone run of `.ci/run` on 2026-12-21, as it runs `signoff run` on signoff/keyread.toml, gm.toml and int1.toml
+Every figure below comes from the last clean-clone run of `.ci/run` on 2026-12-21 (16:24), as it runs `signoff run` on signoff/keyread.toml, gm.toml and int1.toml
 (build/signoff/NAME/spec/table.md of that run), except where a row names a make target that runs
 outside CI. The Gm cell and int1 are drawn, so every bench simulates their netlists extracted from
-the layout (wiring capacitance, no resistance), and every other block from its schematic with
+the layout by `make extract` (wiring capacitance, no resistance, the fingers of each device merged), and every other block from its schematic with
 estimated wire loads and junction areas. That is the meaning of "extracted core" below. signoff
 labels such mixed runs "schematic" in its table. The worst case over tt, ss and ff is given, with
 its corner. keyread, gm and int1 each said SIGNOFF PASS in that run. Model figures come from the real-number model with parameters that its bench measured
@@ -44,23 +44,23 @@ on the extracted core at the same corner.
 | Cycles to a decision at +-2 mV | at most 70 | 49 | tt | extracted core |
 | Correct bit at +-2 mV | 1 | 1 | tt, both signs | extracted core |
 | Supply current during a conversion, bridge drive included | at most 1.6 mA | 0.695 mA | tt | extracted core |
-| Input-referred noise of Gm and int1, 1 Hz to 1 MHz (.noise estimate) | at most 25 uV | 16.90 uV | ff | extracted core |
+| Input-referred noise of Gm and int1, 1 Hz to 1 MHz (.noise estimate) | at most 25 uV | 16.91 uV | ff | extracted core |
 | The same, on the schematics of the Gm cell and int1 (`make noise-schematic`) | at most 25 uV | 16.87 uV | ff | schematic |
-| Offset sigma of Gm, int1 and DAC, 30 samples | at most 0.4 mV | 0.319 mV | tt | extracted core |
-| The same over 300 samples (`make mismatch`, [doc/crossings.rst](doc/crossings.rst)) | at most 0.4 mV | 0.298 mV | tt | extracted core |
+| Offset sigma of Gm, int1 and DAC, 30 samples | at most 0.4 mV | 0.361 mV | tt | extracted core |
+| The same over 300 samples (`make mismatch`, [doc/crossings.rst](doc/crossings.rst), before the mirrored layouts and the merged extraction) | at most 0.4 mV | 0.298 mV | tt | extracted core |
 | Phase margin, bridge drive, Gm cell as load | at least 45 deg | 59.8 deg | ss | extracted core |
-| Phase margin, int1 differential (phi1, phi2, reset) | at least 55 deg | 81.2 deg | ff | extracted core |
-| Phase margin, int1 differential, int1 configuration alone | at least 55 deg | 81.2 deg | ff | extracted core |
-| Phase margin, int1 common mode | at least 45 deg | 51.7 deg | ff | extracted core |
-| Phase margin, Gm common mode | at least 45 deg | 52.2 deg | ff | extracted core |
+| Phase margin, int1 differential (phi1, phi2, reset) | at least 55 deg | 81.8 deg | ff | extracted core |
+| Phase margin, int1 differential, int1 configuration alone | at least 55 deg | 81.8 deg | ff | extracted core |
+| Phase margin, int1 common mode | at least 45 deg | 52.1 deg | ff | extracted core |
+| Phase margin, Gm common mode | at least 45 deg | 52.0 deg | ff | extracted core |
 | Phase margin, int2 differential (phi1, phi2, reset) | at least 55 deg | 91.1 deg | ff | schematic |
 | Phase margin, int2 common mode | at least 45 deg | 59.8 deg | tt | schematic |
-| Power-up settling after the supply ramp | at most 5 us | 0.91 us | ss | extracted core |
+| Power-up settling after the supply ramp | at most 5 us | 0.90 us | ss | extracted core |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | logic bench |
-| Model against transistors, decision cycles at +-0.5 mV | at most 15 % | 1.12 % | ss (0.97 at ff, 1.05 at tt) | model and extracted core |
+| Model against transistors, decision cycles at +-0.5 mV | at most 15 % | 1.12 % | ss (0 at tt and ff) | model and extracted core |
 | Bit error rate, 320 cells at 2 mV sigma, 200 reads each | at most 0.5 % | 0 % | tt | model |
-| Bit flips against a golden read at 1.8 V and 27 C (stretch) | at most 3 % | 0 % | 1.62 and 1.98 V, -40 and 85 C | model |
-| Undecided cells (stretch) | at most 1 % | 0.26 % | tt | model |
+| Bit flips against a golden read at 1.8 V and 27 C (stretch), with the bridge's own drift | at most 3 % | 0.64 % | 1.98 V, -40 C (0.31 to 0.64 % over the four corners of the range) | model |
+| Undecided cells (stretch) | at most 1 % | **1.38 %, missed** | tt (0.63 to 0.86 % at the four corners of the range) | model |
 | Routing, antenna and open-net violations after the stock flow | 0 | 0 | | gates (stock flow) |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 1.214 and 0.109 ns | slow, fast | gates (stock flow) |
 
@@ -68,19 +68,23 @@ The supply current is the readout's transistor current from vdd, without the hos
 logic runs as RTL in these benches, so its own current is not in the figure. The noise figure
 leaves out the bridge, as the row asks. With the selected cell's chains and switches the total is
 18.8 uV at ff (noise bench, `vn_total_uv`). As gates from the stock flow, the logic takes 191 uW
-at the typical corner and 20 MHz (flow bench), beside the readout's 1.25 mW. The two rows of the
-project's own that the crossings miss stand in [signoff/pending](signoff/pending)
-([doc/crossings.rst](doc/crossings.rst)); every row of the specification is built and met.
+at the typical corner and 20 MHz (flow bench), beside the readout's 1.25 mW. Every binding row of
+the specification is built and met. Two stretch rows miss and stand in
+[signoff/pending](signoff/pending) with their figures: undecided cells at tt, where 1.38 % of
+the reads of this draw of 320 cells stay undecided (0.63 to 0.86 % at the four corners of the
+range), and the bridge chain noise against its budget. So do the two rows of the project's own
+that the crossings miss ([doc/crossings.rst](doc/crossings.rst)). The bit flips now include the
+bridge's own drift with temperature ([doc/model.rst](doc/model.rst)).
 
 The same run holds the project's own rows. The main ones:
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | DAC full scale at tt (offset bench, real Gm, DAC and window) | 5.4 to 6.6 mV | 6.00 mV | tt | extracted core |
-| DAC full scale at every corner | 3.5 to 9.0 mV | 5.29 to 7.04 mV | ss, ff | extracted core |
-| DAC +1 and -1 match, mean and 3 sigma of 30 samples | -1 to 1 % | -0.09 to 0.06 % | tt | schematic |
-| DAC common-mode charge a window | at most 5 fC | 0.54 fC | ss | schematic |
-| Gm headroom through a +-0.25 mV conversion | at least 0 mV | 73.9 mV | ff | extracted core |
+| DAC full scale at every corner | 3.5 to 9.0 mV | 5.29 to 7.05 mV | ss, ff | extracted core |
+| DAC common-mode charge a window, window of the corner | at most 5 fC | 0.53 fC | ss | schematic |
+| DAC common-mode current times the window, mean and 3 sigma of 30 samples | -5 to 5 fC | -2.76 to 3.02 fC | tt | extracted core |
+| Lowest of vgp and vgn through a +-0.25 mV conversion, above the Gm's floor | at least 0 mV | 78.1 mV | ff | extracted core |
 | Gm transconductance, gm configuration alone | 0.375 to 0.625 mS | 0.464 mS | tt (0.480 at ss) | extracted core |
 | Comparator decision to the DAC window's opening | at least 0 ns | 1.34 ns | ss | schematic |
 | Cell 1 at -2 mV after cell 0 at +8 mV, bit and cycles | 1, at most 70 | 1, 48 | tt | extracted core |
@@ -88,7 +92,7 @@ The same run holds the project's own rows. The main ones:
 | Offset bench against a planted 1.00 mV, and a planted 1 uA DAC excess | errors at most 0.05 mV | 0.0012, 0.0023 mV | tt | extracted core |
 | Bridge chain and switch noise (stretch, against the budget's 6 and 7.3 uV) | | 7.28 and 6.94 uV | ss | extracted core |
 | Whole circuit at +0.5 mV and -0.5 mV in the model bench, bit | 1 | 1 | every corner | extracted core |
-| Share of ones over the 320 cells and 200 reads | 30 to 70 % | 42.0 % | tt | model |
+| Share of ones over the 320 cells and 200 reads | 39.4 to 59.4 % | 50.3 % | tt | model |
 
 The gm and int1 configurations each say SIGNOFF PASS: zero DRC errors in KLayout's deck and
 Magic's full rules, an LVS match, and their row on the extracted layout. Their layouts are in
