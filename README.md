@@ -178,11 +178,25 @@ int1 from the merged extraction), runs the logic in Icarus through d_cosim, and 
 decide prints its CPU seconds per simulated clock cycle (`cpu_per_cycle_s`), settling cycles
 included.
 
-@SIMTABLE@
+| Run | tt | ss | ff |
+|---|---|---|---|
+| last CI run, four runs at a time, +0.25 mV and -0.25 mV | 4.80 and 4.69 s | 4.97 and 5.20 s | 4.69 and 4.70 s |
+| last CI run, +2 mV and -2 mV | 4.74 and 4.58 s | | |
+| +-0.25 mV and +-2 mV at tt, four at once beside other work, earlier the same day | 3.80 to 4.05 s | | |
+
+The same deck gave both sets of figures, so the spread is the machine's own speed, which moved a
+lot during the day (see the reference below).
 
 CI's CPU is held to at most 250 times what the CPU reference deck (`cpu-reference`, a 31-stage
 ring of kit inverters in ngspice) takes on the same idle machine, so that CI also finishes within
-two hours on a 2-core machine. @CPURECORD@
+two hours on a 2-core machine. The last clean-clone `.ci/run` (2026-12-21, 15:22 to 16:24) took 3,697 s of wall time on
+the 8-core machine and 14,898 s of CPU (user 14,726 s and sys 172 s, from /usr/bin/time), with
+the keyread spec check at 3,222 s and its planted faults at 263 s. Another simulation job shared
+the machine in its first quarter of an hour. `cpu-reference`, run on the idle machine right after
+CI, printed 75.4 s and then 60.1 s, so CI stood at 198 and 248 times the reference. The same
+command had printed 41.9 s on the idle machine at 12:46 that day, against which CI would stand at
+356 times. The machine's speed moved by that much within the day, so the ratio rests on the
+reference taken right after CI, and its margin to 250 is thin.
 
 Four changes brought the CPU down from about 580 times the reference:
 - KLU in place of the default sparse solver in the conversion deck, the offset bench, the key
