@@ -252,7 +252,8 @@ unless a row names another run.
        node, and the DAC's edges ride on each side.
      - minor
      - The decide bench takes the lower of vgp and vgn at every time point, and compares its
-       lowest value in the conversion with the floor of the same corner. @R28FIG@
+       lowest value in the conversion with the floor of the same corner. The lower side stays 78.1 mV above the floor at
+       ff and 120 mV at tt.
      - gm_headroom at every corner and both signs
    * - R29
      - dac_match could not fail, since +1 and -1 steer the same two devices, and the DAC's
@@ -261,7 +262,8 @@ unless a row names another run.
      - dac_match is retired. The dac bench takes its window from a clockgen transient at its own
        corner, and the offset bench, which already draws 30 mismatch samples at tt with the
        corner's window, prints the DAC's common-mode current of the worse state times that window
-       for a 3-sigma row. @R29FIG@
+       for a 3-sigma row. The common-mode charge a window is 0.53 fC at
+       ss, and its mean and 3 sigma over the 30 samples run from -2.76 to 3.02 fC.
      - dac_cm_charge at every corner, dac_cm_charge_mismatch (30 samples, 3 sigma)
    * - R30
      - The Gm's vp and vn pins sat on opposite edges, int1's loop joins were left to an undrawn
