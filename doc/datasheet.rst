@@ -128,37 +128,37 @@ parentheses.
      - extracted core
    * - Supply current during a conversion, bridge drive included (transistors)
      - at most 1.6 mA
-     - 0.6952 (0.6951 to 0.6952) mA
+     - 0.6952 mA
      - tt
      - extracted core
    * - Input-referred noise of Gm cell and first integrator, 1 Hz to 1 MHz (.noise estimate)
      - at most 25 uV
-     - 16.9 (13.4 to 16.9) uV
+     - 16.91 (13.39 to 16.91) uV
      - ff
      - extracted core
    * - Input-referred offset sigma of Gm cell, first integrator and DAC (mismatch run)
      - at most 0.4 mV
-     - 0.3185 mV
+     - 0.3606 mV
      - tt (30 samples)
      - extracted core
    * - Phase margin of the bridge drive's regulator loop
      - at least 45 deg
-     - 59.83 (59.83 to 72) deg
+     - 59.84 (59.84 to 72) deg
      - ss
      - extracted core
    * - Phase margin of the first integrator's differential loop
      - at least 55 deg
-     - 81.23 (81.23 to 90.52) deg
+     - 81.85 (81.85 to 91.31) deg
      - ff
      - extracted core
    * - Phase margin of the first integrator's common-mode loop
      - at least 45 deg
-     - 51.7 (51.7 to 54.23) deg
+     - 52.11 (52.11 to 54.54) deg
      - ff
      - extracted core
    * - Phase margin of the Gm cell's common-mode loop
      - at least 45 deg
-     - 52.17 (52.17 to 53.39) deg
+     - 52.03 (52.03 to 53.28) deg
      - ff
      - extracted core
    * - Phase margin of the second integrator's differential loop
@@ -173,12 +173,12 @@ parentheses.
      - schematic
    * - Time from the supply ramp's end until every bias and common-mode node has settled
      - at most 5 us
-     - 0.9058 (0.4982 to 0.9058) us
+     - 0.903 (0.4956 to 0.903) us
      - ss
      - extracted core
    * - Model against transistors, decision cycles at +-0.5 mV, same corner
      - at most 15 %
-     - 1.124 (0.9709 to 1.124) %
+     - 1.124 (0 to 1.124) %
      - ss
      - model and extracted core
    * - Bit error rate, 320 cells at 2 mV sigma, 200 reads each (model)
@@ -188,12 +188,12 @@ parentheses.
      - model, keystats runs of Key statistics
    * - Bit flips against a golden read at 1.8 V and 27 C (model) (stretch)
      - at most 3 %
-     - 0.1794 % (0 to 0.1794 %)
+     - 0.6369 (0.3143 to 0.6369) %
      - 1.62 V, -40 C
      - model, keystats runs of Key statistics
    * - Cells left undecided after 511 cycles (model) (stretch)
      - at most 1 %
-     - 0.3234 %
+     - 1.381 %, missed
      - tt
      - model, keystats runs of Key statistics
    * - Failed checks of the self-checking logic bench
@@ -243,7 +243,7 @@ parentheses.
      - extracted core
    * - Share of ones over 320 cells and 200 reads each (model, offsets from the circuit)
      - at least 39.4, at most 59.4 %
-     - 47.33 %
+     - 50.33 %
      - tt
      - model, keystats runs of Key statistics
    * - Correct bit of cell 1 at -2 mV, converted after cell 0 at +8 mV (transistors)
@@ -291,16 +291,16 @@ parentheses.
      - 0.4805 (0.4385 to 0.4805) V
      - ff
      - extracted core
-   * - DAC +1 and -1 charges per window matched to 1 % (mean and 3 sigma of 30 mismatch samples)
-     - at least -1, at most 1 %
-     - -0.09167 to 0.05836 %
-     - tt (30 samples)
-     - schematic
-   * - Common-mode charge that the DAC moves into the Gm outputs in one window with q nonzero
+   * - Common-mode charge that the DAC moves into the Gm outputs in one window with q nonzero, window of the corner
      - at most 5 fC
-     - 0.5391 (0.1019 to 0.5391) fC
+     - 0.5313 (0.1082 to 0.5313) fC
      - ss
      - schematic
+   * - DAC common-mode current of the worse state times the window, mean and 3 sigma of 30 mismatch samples
+     - at least -5, at most 5 fC
+     - -2.765 to 3.017 fC
+     - tt (30 samples)
+     - extracted core
    * - DAC full scale referred to the input, 6 mV within 10 %, from the real Gm cell, DAC and window
      - at least 5.4, at most 6.6 mV
      - 5.997 mV
@@ -308,17 +308,17 @@ parentheses.
      - extracted core
    * - DAC full scale referred to the input, within the range that keeps +-0.25 mV at 170 cycles or fewer
      - at least 3.5, at most 9 mV
-     - 5.295 (5.295 to 7.043) mV
+     - 5.292 (5.292 to 7.045) mV
      - ss
      - extracted core
    * - Gm cell transconductance, 0.5 mS within 25 %
      - at least 0.375, at most 0.625 mS
-     - 0.4637 (0.4637 to 0.4802) mS
+     - 0.4637 (0.4637 to 0.4805) mS
      - tt
      - extracted core
-   * - Lowest Gm output common mode in a quarter-mV conversion, above the level where its NMOS cascodes let go
+   * - Lowest of vgp and vgn in a quarter-mV conversion, above the level where the Gm's NMOS cascodes let go
      - at least 0 mV
-     - 73.93 (73.93 to 192.9) mV
+     - 78.14 (78.14 to 193.2) mV
      - ff
      - extracted core
    * - A positive y1 step moves y2 up at once through Cff
@@ -343,7 +343,7 @@ parentheses.
      - schematic
    * - Time from q valid, 1 mV past the threshold, to the opening of the DAC window
      - at least 0 ns
-     - 1.344 (1.344 to 3.44) ns
+     - 1.337 (1.337 to 3.438) ns
      - ss
      - schematic
    * - Wrong decisions 1 mV either side of the thresholds
@@ -353,7 +353,7 @@ parentheses.
      - schematic
    * - Smallest gap between phi1 and phi2
      - at least 1 ns
-     - 1.304 (1.304 to 1.776) ns
+     - 1.304 (1.304 to 1.772) ns
      - ff
      - schematic
    * - Highest level of the DAC window while int_rst is high
@@ -453,11 +453,9 @@ li1, mcon and via deviations of its four chains, a third of a chain's variance i
 and 2 mV sigma of difference in all, and its difference is simulated with the kit's resistor
 models at the bench's supply and temperature. Each die's readout offset is a mismatch sample of
 its own simulated at the same condition. The figures of this section come from the keystats runs
-made after the cells were given their own elements, not from the CI run:
-``signoff sim signoff/keyread.toml keystats --corner tt --at vdd=1.8 --at temp=27`` and the same
-with ``--at vdd=1.62,1.98 --at temp=-40,85``. At 1.8 V and 27 C the 320 differences have a sigma of
-1.93 mV and 49.4 % of them are positive, the 20 offsets have a mean of -104 uV and a sigma of
-0.399 mV, and the input noise is 16.1 nV/rtHz white with a flicker corner of 4.25 kHz.
+of the CI run. At 1.8 V and 27 C the 320 differences have a sigma of 1.93 mV and 49.4 % of them
+are positive, the 20 offsets have a mean of +98 uV and a sigma of 0.20 mV, and the input noise is
+16.1 nV/rtHz white with a flicker corner of 4.25 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -473,42 +471,44 @@ with ``--at vdd=1.62,1.98 --at temp=-40,85``. At 1.8 V and 27 C the 320 differen
    * - 1.8 V, 27 C
      - 0 %
      - 0 %
-     - 0.32 %
-     - 47.3 %
+     - 1.38 %
+     - 50.3 %
      -
      - 6.00 mV
    * - 1.62 V, -40 C
      - 0 %
-     - 0.18 %
-     - 0.43 %
-     - 46.8 %
+     - 0.63 %
+     - 0.77 %
+     - 50.6 %
      - 0.94 %
-     - 4.82 mV
+     - 4.84 mV
    * - 1.98 V, -40 C
      - 0 %
-     - 0 %
-     - 0.62 %
-     - 46.9 %
+     - 0.64 %
+     - 0.63 %
+     - 50.6 %
      - 0.94 %
      - 5.14 mV
    * - 1.62 V, 85 C
      - 0 %
-     - 0 %
-     - 0.75 %
-     - 47.2 %
+     - 0.31 %
+     - 0.77 %
+     - 50.2 %
      - 0.63 %
      - 6.32 mV
    * - 1.98 V, 85 C
      - 0 %
-     - 0 %
-     - 0.25 %
-     - 47.4 %
+     - 0.32 %
+     - 0.86 %
+     - 50.2 %
      - 0.63 %
      - 6.66 mV
 
-The share of ones follows the draw of cells, less about 2 points for the dies' mean offset of
--0.10 mV. The mean Hamming distance between the first keys of two dies is 8.09 bits of 16 at tt
-(190 pairs), against 8 for independent bits.
+The share of ones follows the draw of cells, plus about a point for the dies' mean offset of
++0.10 mV. The mean Hamming distance between the first keys of two dies is 8.14 bits of 16 at tt
+(190 pairs), against 8 for independent bits. The undecided reads at 1.8 V and 27 C miss the
+stretch row's 1 %, since this draw puts a few more sums of cell and offset within 18 uV of zero
+than the 0.7 % that the budget expects.
 
 A bit is the sign of its cell's difference plus its die's offset, so it flips when that sum
 crosses zero between 1.8 V, 27 C and another condition, or when the noise decides a cell close to
@@ -522,13 +522,13 @@ zero differently. Three things move the sum:
 * the readout offset, which moves by 21 uV at most between 1.8 V, 27 C and the corners of the
   range (the die logs of the same runs).
 
-None of the five cells that change sign flips, because its die's offset is larger than its own
-drift and keeps the sum on one side. Every flip comes from one cell at 1.62 V and -40 C. Cell 6
-of die 11 reads +462 uV against its die's offset of -379 uV, 83 uV above its threshold at 1.8 V
-and 27 C. The bridge's drift of -98 uV takes it 15 uV below its threshold, and 114 of its 200
-reads flip, 0.18 % of the decided reads. At 1.98 V and -40 C the same cell ends 8 uV above its
-threshold and mostly undecided. With one deviation for a whole chain, as before, no cell could
-change sign and the flips were 0 % at every condition. How the flips depend on the split of a
+A flip needs a sum of cell and offset within a few tens of uV of zero at 1.8 V and 27 C, which the
+drift then carries across, so the flips come from one or two such cells of the 320 at each
+condition. An earlier keystats run with other die offsets (before the merged extraction) found
+0.18 % at 1.62 V and -40 C from a single cell and none elsewhere, and none of the cells that change
+sign on their own flipped there either, because its die's offset kept the sum on one side. With
+one deviation for a whole chain, as before, no cell could change sign and the flips were 0 % at
+every condition. How the flips depend on the split of a
 chain's spread among li1, mcon and via is given in the model description (Loop model, key
 statistics and error budget, section Spread among li1, mcon and via).
 
