@@ -185,17 +185,17 @@ parentheses.
      - at most 0.5 %
      - 0 %
      - tt
-     - model, keystats runs of Key statistics
+     - model
    * - Bit flips against a golden read at 1.8 V and 27 C (model) (stretch)
      - at most 3 %
      - 0.6369 (0.3143 to 0.6369) %
-     - 1.62 V, -40 C
-     - model, keystats runs of Key statistics
+     - 1.98 V, -40 C
+     - model
    * - Cells left undecided after 511 cycles (model) (stretch)
      - at most 1 %
      - 1.381 %, missed
      - tt
-     - model, keystats runs of Key statistics
+     - model
    * - Failed checks of the self-checking logic bench
      - at most 0
      - 0
@@ -245,7 +245,7 @@ parentheses.
      - at least 39.4, at most 59.4 %
      - 50.33 %
      - tt
-     - model, keystats runs of Key statistics
+     - model
    * - Correct bit of cell 1 at -2 mV, converted after cell 0 at +8 mV (transistors)
      - at least 1
      - 1
@@ -422,8 +422,13 @@ run). Cs/Ci and Cff/Ci are 0.5 at every corner.
    * - VFS
      - 6.00
      - 5.29
-     - 7.04
+     - 7.05
      - mV
+   * - y1 limit (int1's output, differential)
+     - 1.79
+     - 1.62
+     - 1.97
+     - V
    * - quantizer threshold
      - 39.8
      - 38.7
@@ -440,9 +445,9 @@ run). Cs/Ci and Cff/Ci are 0.5 at every corner.
      - 104, 104
      - cycles
    * - transistor cycles at +0.5 and -0.5 mV
-     - 95, 96
+     - 96, 96
      - 89, 89
-     - 103, 104
+     - 104, 104
      - cycles
 
 Key statistics
