@@ -402,12 +402,12 @@ run). Cs/Ci and Cff/Ci are 0.5 at every corner.
    * - Cint
      - 1.03
      - 1.16
-     - 0.91
+     - 0.92
      - pF
    * - int1 DC gain through Gm
      - 3.1e5
      - 4.2e5
-     - 9.5e4
+     - 9.4e4
      - V/V
    * - DAC current
      - 6.60
@@ -416,7 +416,7 @@ run). Cs/Ci and Cff/Ci are 0.5 at every corner.
      - uA
    * - DAC window
      - 20.99
-     - 21.73
+     - 21.72
      - 22.07
      - ns
    * - VFS
