@@ -1,8 +1,8 @@
 """Real-number model against the transistors at the corner that signoff sets.
 
 The model takes its loop parameters from the offset and loop benches run here, converts +0.5 mV
-and -0.5 mV without noise, and the whole circuit converts the same inputs. agree_pct is the larger
-of the two relative differences in decision cycles.
+and -0.5 mV (or the inputs of --inputs) without noise, and the whole circuit converts the same
+inputs. agree_pct is the largest of the relative differences in decision cycles.
 """
 
 import argparse

@@ -182,7 +182,7 @@ included.
 |---|---|---|---|
 | last CI run, four runs at a time, +0.25 mV and -0.25 mV | 4.80 and 4.69 s | 4.97 and 5.20 s | 4.69 and 4.70 s |
 | last CI run, +2 mV and -2 mV | 4.74 and 4.58 s | | |
-| +-0.25 mV and +-2 mV at tt, four at once beside other work, earlier the same day | 3.80 to 4.05 s | | |
+| +-0.25 mV and +-2 mV at tt, four at once beside other work (`signoff sim` of the decide bench at 14:45 the same day, same circuits) | 3.80 to 4.05 s | | |
 
 The same deck gave both sets of figures, so the spread is the machine's own speed, which moved a
 lot during the day (see the reference below).
