@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout antenna extract bench-logic flow model-harness model-stats model-agree model-range decide-typical budget budget-shares plots test check crossings mismatch noise-schematic keystats-splits clean
+.PHONY: all rtl layout antenna extract bench-logic flow model-harness model-stats model-agree model-range decide-typical budget budget-shares plots test check crossings mismatch noise-schematic keystats-splits die-offsets clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := gm int1
@@ -116,9 +116,17 @@ noise-schematic:
 	$(SIGNOFF) sim signoff/keyread.toml noise --schematic --corner tt,ss,ff -j 3 --out build/noise-schematic > build/noise-schematic.txt 2>&1; grep "^row\|^noise" build/noise-schematic.txt
 
 # Outside CI: the key statistics at the four crossings of supply and temperature, with the bridge's
-# spread in via alone and with two thirds of it in li1
+# spread shared equally, in via alone and with two thirds of it in li1, on the same dies
 keystats-splits: rtl layout extract
-	$(SIGNOFF) sim splits/splits.toml keystats_via_only keystats_li1_heavy --corner tt --at vdd=1.62,1.98 --at temp=-40,85 -j 2 --out build/splits > build/splits.txt 2>&1; grep "^keystats" build/splits.txt
+	$(SIGNOFF) sim splits/splits.toml keystats_splits --corner tt --at vdd=1.62,1.98 --at temp=-40,85 -j $(JOBS) --out build/splits > build/splits.txt 2>&1; grep "^keystats" build/splits.txt
+
+# Outside CI: each die's offset in the keystats bench against the offset bench's mismatch sample of
+# the same seed, at 1.8 V and 27 C and at the four crossings of supply and temperature
+die-offsets: rtl layout extract
+	$(SIGNOFF) sim signoff/keyread.toml offset --corner tt --samples 20 -j $(JOBS) --out build/die-offsets/offset > build/die-offsets.txt 2>&1
+	$(SIGNOFF) sim signoff/keyread.toml offset --corner tt --samples 20 --at vdd=1.62,1.98 --at temp=-40,85 -j $(JOBS) --out build/die-offsets/offset-range >> build/die-offsets.txt 2>&1
+	$(SIGNOFF) sim signoff/keyread.toml keystats --corner tt -j $(JOBS) --out build/die-offsets/keystats >> build/die-offsets.txt 2>&1
+	$(PYTHON) benches/die_agreement.py build/die-offsets
 
 budget:
 	$(PYTHON) -m model.budget $(wildcard build/signoff/keyread/spec/values.csv)

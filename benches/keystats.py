@@ -1,12 +1,14 @@
 """Key statistics in the real-number model at the supply and temperature that signoff sets.
 
-320 cells (20 dies of 16) are drawn with a fixed seed as li1, mcon and via deviations of every
-chain, 2 mV sigma in all, and each cell's difference is simulated at this condition with the cell
-selected under a column's front (host bias, bias mirrors, references and bridge drive). Each die's readout offset is a mismatch sample of the offset bench's
-circuit simulated here, and the loop and noise parameters come from the offset, loop and noise
-benches run here. Each die's column is read 200 times with fresh seeded noise. The golden read of
-every cell is its first read at 1.8 V and 27 C, from the same cells and mismatch samples simulated
-there.
+20 dies of 20 columns of 16 cells are drawn with a fixed seed as li1, mcon and via deviations of
+every chain, 2 mV sigma in all. The first column of each die, 320 cells, is simulated at this
+condition with each cell selected under a column's front (host bias, bias mirrors, references and
+bridge drive), and every cell comes from a closed form of the bridge whose parts are simulated
+alongside. Each die's readout offset is the offset bench's mismatch sample of the same seed
+simulated here, and the loop and noise parameters come from the offset, loop and noise benches run
+here. The first columns are read 200 times each for the bit error rate, and every column 10 times
+for the undecided share and the flips, with fresh seeded noise. The golden read of every cell is
+its first read at 1.8 V and 27 C, from the same cells and mismatch samples simulated there.
 """
 
 import argparse
@@ -20,17 +22,22 @@ from pathlib import Path
 import numpy
 
 from simulation import ROOT, BenchError, figures, inline, run_deck, subcircuits
-from loop_parameters import measure, printed
+from loop_parameters import dac_share, measure, printed
 
 sys.path.insert(0, str(ROOT))
 from model.harness import CELLS, HarnessError, run  # noqa: E402
 
 DIES = 20
 READS = 200
+# The stretch figures read 20 columns of 16 cells a die, each POPULATION_READS times
+COLUMNS = 20
+POPULATION_READS = 10
 CELL_SIGMA = 2e-3
 CELL_SEED = 7
-MISMATCH_SEED = 11
+# The offset bench's mismatch samples 1 to 20, which signoff runs with seeds 1 to 20
+MISMATCH_SEED = 1
 NOISE_SEED = 101
+SHARE_SEED = 5
 GOLDEN = (1.8, 27.0)
 NOISE_FIGURES = ["density_1mhz_nv", "density_10hz_nv"]
 
@@ -41,6 +48,8 @@ ELEMENTS = ("dl", "dm", "dv")
 ELEMENT_OHMS = (697.2, 651.0, 648.0)
 # Bridge difference for a unit deviation of one whole chain, from chain 1 at +-1 %, 1.8 V, 27 C, tt
 CHAIN_SENSITIVITY_V = 0.0998
+# Each resistor of the nominal cell a step longer, for the drive's current against the cell's resistance
+LEVEL_STEP = 0.04
 # A started bridge drive holds 0.40 V across the cell within 15 %
 LOWEST_DROP_V = 0.3
 # Share of a chain's variance that li1, mcon and via carry
@@ -81,13 +90,18 @@ def element_sigmas(split):
     return [chain_sigma * math.sqrt(share) * total / ohms for share, ohms in zip(SPLITS[split], ELEMENT_OHMS)]
 
 
-def population(split="equal", seed=CELL_SEED, dies=DIES):
-    """Deviations of every element, indexed [die][cell][chain][element], drawn with a fixed seed.
+def population(split="equal", seed=CELL_SEED, dies=DIES, columns=COLUMNS):
+    """Deviations of every element, indexed [die][column][cell][chain][element], with fixed seeds.
 
-    Every split scales the same normal draw, so the splits differ only in their shares.
+    Column 0 of every die holds the 320 cells of the bit error rate, and its draw is the same for
+    any count of columns. Every split scales the same normal draw, so the splits differ only in
+    their shares.
     """
-    draw = numpy.random.default_rng(seed).standard_normal((dies, CELLS, CHAINS, len(ELEMENTS)))
-    return (draw * numpy.array(element_sigmas(split))).tolist()
+    shape = (dies, CELLS, CHAINS, len(ELEMENTS))
+    first = numpy.random.default_rng(seed).standard_normal(shape)
+    others = numpy.random.default_rng((seed, 1)).standard_normal((columns - 1,) + shape)
+    draw = numpy.concatenate([first[numpy.newaxis], others]).swapaxes(0, 1)
+    return draw * numpy.array(element_sigmas(split))
 
 
 def cell_scales(netlist):
@@ -139,13 +153,14 @@ def operating_point(log):
 
 
 def cell_differences(folder, header, netlist, deviations, conditions):
-    """Difference (V) of every cell at each (vdd, temp), indexed [condition][die][cell].
+    """Difference (V) of every cell at each (vdd, temp), and the bridge's levels at each.
 
-    One cell at a time sits selected under a column's front, and its resistors are altered in
-    place from one cell to the next with the scales that bridge_cell's own expressions give. The
-    other 15 cells of a column carry no current, so they are left out, as in the die decks. Each
-    op starts from the nominal cell's node voltages, which a first run finds, and takes about 8
-    Newton iterations instead of some 240 of gmin stepping.
+    Returns the differences indexed [condition][die][cell], and for each condition the levels that
+    the closed form of bridge_difference takes. One cell at a time sits selected under a column's
+    front, and its resistors are altered in place from one cell to the next with the scales that
+    bridge_cell's own expressions give. The other 15 cells of a column carry no current, so they
+    are left out, as in the die decks. Each op starts from the nominal cell's node voltages, which
+    a first run finds, and takes about 8 Newton iterations instead of some 240 of gmin stepping.
     """
     defaults, scales = cell_scales(netlist)
     body = inline(ROOT / "benches" / "column_front.inc", subcircuits(netlist))
@@ -153,7 +168,8 @@ def cell_differences(folder, header, netlist, deviations, conditions):
 vsel sel_drv 0 {{vdd}}
 rsel sel_drv sel 200
 xfront vdd top bot column_front
-xcell top bot outp outn sel 0 bridge_cell
+vmeter top cell_top 0
+xcell cell_top bot outp outn sel 0 bridge_cell
 {body}
 """
     first_vdd, first_temp = conditions[0]
@@ -164,9 +180,21 @@ xcell top bot outp outn sel 0 bridge_cell
     start = [f".nodeset v({name})={value!r}" for name, value in operating_point(nominal).items()
              if name not in sources and "#" not in name]
 
+    nominal_scales = {name: scale_value(expression, defaults) for name, expression in scales.items()}
     control = []
     for index, (vdd, temp) in enumerate(conditions):
         control += [f"alter vdd dc = {vdd!r}", f"alter vsel dc = {vdd!r}", f"option temp = {temp!r}"]
+
+        # drive current with the nominal cell and with every resistor a step longer
+        # print keeps every digit of the small change in current, where echo keeps six.
+        for step, factor in enumerate((1.0, 1.0 + LEVEL_STEP)):
+            control += [f"alter @r.xcell.{name}[scale] = {value * factor!r}" for name, value in nominal_scales.items()]
+            control += ["op", f"let current{index}_{step} = i(vmeter)", f"print current{index}_{step}"]
+            if step == 0:
+                control += [f"let li1{index} = v(cell_top) - v(xcell.c1a)", f"let mcon{index} = v(xcell.c1a) - v(xcell.c1b)",
+                            f"let via{index} = v(xcell.c1b) - v(xcell.vp)", f"print li1{index} mcon{index} via{index}"]
+            control.append("destroy all")
+
         for die, cells in enumerate(deviations):
             for cell, chains in enumerate(cells):
                 if len(chains) != CHAINS or any(len(elements) != len(ELEMENTS) for elements in chains):
@@ -190,48 +218,119 @@ xcell top bot outp outn sel 0 bridge_cell
 """
     names = [f"{kind}{index}_{die}_{cell}" for kind in ("cell", "drop") for index in range(len(conditions))
              for die in range(len(deviations)) for cell in range(CELLS)]
+    names += [f"current{index}_{step}" for index in range(len(conditions)) for step in (0, 1)]
+    names += [f"{kind}{index}" for kind in ("li1", "mcon", "via") for index in range(len(conditions))]
     found = figures(run_deck(deck, "cells", folder, header, netlist), names)
     lowest = min(value for name, value in found.items() if name.startswith("drop"))
     if lowest < LOWEST_DROP_V:
         raise BenchError(f"a cell had {lowest:.3g} V across it, so the bridge drive did not start")
-    return [[[found[f"cell{index}_{die}_{cell}"] for cell in range(CELLS)] for die in range(len(deviations))]
-            for index in range(len(conditions))]
+    differences = [[[found[f"cell{index}_{die}_{cell}"] for cell in range(CELLS)] for die in range(len(deviations))]
+                   for index in range(len(conditions))]
+    levels = [bridge_levels({name: found[f"{name}{index}"] for name in ("li1", "mcon", "via")},
+                            [found[f"current{index}_{step}"] for step in (0, 1)])
+              for index in range(len(conditions))]
+    return differences, levels
 
 
-def die_offsets(folder, header_text, netlist, conditions, duties):
+def bridge_levels(drops, currents):
+    """Element resistances and the drive's current against the cell's resistance.
+
+    drops holds the nominal chain 1's li1, mcon and via drops (V), with half the cell current
+    through them, and currents the cell current with the nominal cell and with every resistor
+    LEVEL_STEP longer. The drive holds nearly a constant current, and the closed form takes it as a
+    straight line in the cell's resistance.
+    """
+    current, current_long = currents
+    if not current > 0 or not current_long > 0:
+        raise BenchError(f"the bridge carries {current:.4g} A and {current_long:.4g} A in its two level runs")
+    levels = {f"{name}_ohm": 2 * drop / current for name, drop in drops.items()}
+    if any(value <= 0 for value in levels.values()):
+        raise BenchError(f"an element of the nominal cell reads no resistance: {levels}")
+    resistance = sum(levels.values())
+    levels.update(current_a=current, resistance_ohm=resistance, slope_a_per_ohm=(current_long - current) / (LEVEL_STEP * resistance))
+    return levels
+
+
+def scale_array(expression, values):
+    """One of bridge_cell's scale expressions over arrays of parameter values."""
+    if not re.fullmatch(r"[\w\s.+\-*/()]+", expression):
+        raise BenchError(f"bridge_cell: cannot evaluate the scale '{expression}'")
+    try:
+        return numpy.asarray(eval(expression, {"__builtins__": {}}, values), dtype=float)
+    except (NameError, SyntaxError, ZeroDivisionError) as error:
+        raise BenchError(f"bridge_cell: scale '{expression}': {error}") from None
+
+
+def bridge_difference(levels, netlist, deviations):
+    """Closed form of the cell difference (V) for an array of cells [..., chain, element].
+
+    Each resistor is its nominal element's resistance times its scale over the nominal scale. The
+    drive's current for the cell's resistance sets the drop from the cell's top to its low node, and
+    each midpoint divides it.
+    """
+    defaults, scales = cell_scales(netlist)
+    deviations = numpy.asarray(deviations, dtype=float)
+    if deviations.shape[-2:] != (CHAINS, len(ELEMENTS)):
+        raise BenchError(f"cells of shape {deviations.shape[-2:]}, not {CHAINS} chains of {len(ELEMENTS)} elements")
+    values = {name: numpy.full(deviations.shape[:-2], value) for name, value in defaults.items()}
+    values.update({f"{name}{chain + 1}": deviations[..., chain, element] for chain in range(CHAINS) for element, name in enumerate(ELEMENTS)})
+    elements = {"l": levels["li1_ohm"], "c": levels["mcon_ohm"], "v": levels["via_ohm"]}
+    chains = [0.0] * CHAINS
+    for name, expression in scales.items():
+        match = re.fullmatch(r"r([1-4])([lcv])", name)
+        if not match:
+            raise BenchError(f"bridge_cell: resistor {name} is not one of a chain's li1, mcon or via")
+        ratio = scale_array(expression, values) / scale_value(expression, defaults)
+        chains[int(match.group(1)) - 1] = chains[int(match.group(1)) - 1] + elements[match.group(2)] * ratio
+    left, right = chains[0] + chains[1], chains[2] + chains[3]
+    resistance = left * right / (left + right)
+    current = levels["current_a"] + levels["slope_a_per_ohm"] * (resistance - levels["resistance_ohm"])
+    return current * resistance * (chains[1] / left - chains[3] / right)
+
+
+def offset_circuit(defined):
+    """The offset bench's circuit, everything of benches/offset.sp before its control block, less its clock generator.
+
+    The kit draws mismatch device by device in the order of the netlist, so a die takes the same
+    draw as the offset bench's sample of the same seed only in exactly this circuit. The clock
+    generator and its loads come after the DAC, so leaving them out keeps every other device's
+    draw. They only time the window, and they took 60 % of a die's run.
+    """
+    bench = inline(ROOT / "benches" / "offset.sp", defined)
+    parts = re.split(r"(?im)^\.control\b", bench, maxsplit=1)
+    if len(parts) != 2:
+        raise BenchError("the offset bench has no control block")
+    title, circuit = parts[0].split("\n", 1)
+    clock = re.search(r"(?ms)^\* clock generator\b.*?(?=^\* KLU\b)", circuit)
+    if not clock or "xclocks" not in clock.group(0) or "xdac" in clock.group(0) or "xdac" not in circuit[:clock.start()]:
+        raise BenchError("the offset bench's clock generator is not one block after its DAC")
+    return title, circuit[:clock.start()] + circuit[clock.end():]
+
+
+def die_offsets(folder, header_text, netlist, conditions, duties, shares):
     """Input offset (V) of each die at each (vdd, temp), whole, indexed [condition][die].
 
-    Each die is a run of its own with its own seed, because the kit's mismatch gives every device
-    a model of its own, and twenty dies in one deck took gigabytes and parsed for minutes. The run
-    takes every condition in turn, which saves a parse of about a second a die and condition.
+    Each die is a run of its own with the offset bench's circuit and the seed of the offset
+    bench's sample of the same number, and takes its balances from the servo operating point that
+    the offset bench brackets. The run takes every condition in turn, which saves a parse a die
+    and condition. shares holds (up, down), the share of cycles the loop spends at +1 and at -1 at
+    its threshold, at each condition, as counted in a noisy run of the model.
     """
-    body = inline(ROOT / "benches" / "offset_die.inc", subcircuits(netlist))
+    title, circuit = offset_circuit(subcircuits(netlist))
     states = []
     for index, (vdd, temp) in enumerate(conditions):
-        states += [f"alter vdd dc = {vdd!r}", f"alter vwin dc = {vdd!r}", f"alter v.xdie.vsel dc = {vdd!r}", f"option temp = {temp!r}"]
+        states += [f"alter vdd dc = {vdd!r}", f"alter vsel dc = {vdd!r}", f"alter vwin dc = {vdd!r}", f"option temp = {temp!r}"]
         for state, (up, down) in enumerate(((0, 0), (1, 0), (0, 1))):
-            states.append(f"alter vqup dc = {vdd * up!r}")
-            states.append(f"alter vqdn dc = {vdd * down!r}")
-            states.append("op")
-            states.append("let balance = v(xdie.vp_in) - v(xdie.vp)")
-            states.append(f'echo "balance{index}_{state} = $&balance"')
-    deck = f"""Input offset of one die, a mismatch sample of its own
-vdd vdd 0 {{vdd}}
-vqup qup_src 0 dc 0
-rqup qup_src qup 1k
-vqdn qdn_src 0 dc 0
-rqdn qdn_src qdn 1k
-vwin win_src 0 dc {{vdd}}
-rwin win_src win 1k
-xdie vdd qup qdn win offset_die
-{body}
-
-* KLU steps gmin at a little over half the CPU of the default solver, with the same balances
-.option klu
-
+            states += [f"alter vqup dc = {vdd * up!r}", f"alter vqdn dc = {vdd * down!r}", "alter @eservo[gain] = 1", "op",
+                       "let balance = v(vp_in) - v(vp_stim)", f'echo "balance{index}_{state} = $&balance"']
+    newline = "\n"
+    deck = f"""{title} (one die)
+{circuit}
 .control
+* Most ops meet a railed y1 on the way, where a plain Newton start fails and ngspice then steps
+* gmin anyway.
 option noopiter
-{chr(10).join(states)}
+{newline.join(states)}
 .endc
 .end
 """
@@ -241,10 +340,22 @@ option noopiter
         header = folder / f"header_die{die}.spice"
         header.write_text(header_variant(header_text, mismatch_seed=MISMATCH_SEED + die))
         found = figures(run_deck(deck, f"die{die}", folder, header, netlist), names)
-        for index, duty in enumerate(duties):
+        for index, (duty, (up_share, down_share)) in enumerate(zip(duties, shares)):
             zero, up, down = (found[f"balance{index}_{state}"] for state in range(3))
-            offsets[index].append(-(zero + duty * ((up + down) / 2 - zero)))
+            # The loop's mean q is zero at its threshold, so +1 and -1 take one share, the mean of
+            # the two counted ones. Their small difference would otherwise weight a whole DAC step.
+            share = (up_share + down_share) / 2
+            offsets[index].append(-threshold(zero, up, down, duty, share, share))
     return offsets
+
+
+def threshold(zero, up, down, duty, up_share, down_share):
+    """Input at the loop's threshold from the balances with the DAC dumping, at +1 and at -1.
+
+    The DAC is on for the window's share of a cycle, in each state for the share of cycles that the
+    loop spends in it at the threshold.
+    """
+    return zero + duty * (up_share * (up - zero) + down_share * (down - zero))
 
 
 def loop_and_noise(folder, header_text, netlist, tag):
@@ -289,9 +400,16 @@ def error_rate(reads, cells, offsets):
     return 100 * errors / decided
 
 
+def undecided_counts(reads):
+    """Undecided reads and all reads of every cell, as two arrays in one cell order."""
+    table = reads_by_cell(reads)
+    return (numpy.array([sum(bit is None for bit in bits) for bits in table.values()]),
+            numpy.array([len(bits) for bits in table.values()]))
+
+
 def undecided_share(reads):
-    bits = [bit for values in reads_by_cell(reads).values() for bit in values]
-    return 100 * sum(bit is None for bit in bits) / len(bits)
+    events, trials = undecided_counts(reads)
+    return 100 * events.sum() / trials.sum()
 
 
 def ones_share(reads):
@@ -301,25 +419,53 @@ def ones_share(reads):
     return 100 * sum(bits) / len(bits)
 
 
-def flip_rate(golden, reads, skip_first=False):
-    """Decided reads that differ from the cell's golden read, in %.
+def flip_counts(golden, reads, skip_first=False):
+    """Flipped and compared reads of every cell whose golden read and some other read decided.
 
-    The golden read is the cell's first read in golden. Cells whose golden read is undecided are
-    left out. With skip_first the reads are the golden run itself, less the golden read.
+    The golden read is the cell's first read in golden. With skip_first the reads are the golden
+    run itself, less the golden read.
     """
     reference = {key: bits[0] for key, bits in reads_by_cell(golden).items()}
-    flips = compared = 0
+    flips, compared = [], []
     for key, bits in reads_by_cell(reads).items():
         if reference.get(key) is None:
             continue
-        for bit in bits[1:] if skip_first else bits:
-            if bit is None:
-                continue
-            compared += 1
-            flips += bit != reference[key]
-    if not compared:
+        decided = [bit for bit in (bits[1:] if skip_first else bits) if bit is not None]
+        if decided:
+            flips.append(sum(bit != reference[key] for bit in decided))
+            compared.append(len(decided))
+    if not sum(compared):
         raise BenchError("no read to compare with a golden read")
-    return 100 * flips / compared
+    return numpy.array(flips), numpy.array(compared)
+
+
+def flip_rate(golden, reads, skip_first=False):
+    """Decided reads that differ from the cell's golden read, in %, less cells whose golden read is undecided."""
+    flips, compared = flip_counts(golden, reads, skip_first)
+    return 100 * flips.sum() / compared.sum()
+
+
+def share_interval(events, trials, z=1.96):
+    """A share of reads in % with its 95 % interval, taking the cells as the sampled units.
+
+    Reads of one cell are not independent, since most of a cell's reads go one way, so the share's
+    variance comes from the spread of the cells' own counts (a ratio estimate), and the Wilson
+    interval is taken on the count of reads that gives that variance. That count lies between the
+    number of cells and the number of reads.
+    """
+    events, trials = numpy.asarray(events, dtype=float), numpy.asarray(trials, dtype=float)
+    if events.shape != trials.shape or events.ndim != 1 or len(events) < 2:
+        raise BenchError("a share's interval needs the counts of two or more cells")
+    if (trials <= 0).any() or (events < 0).any() or (events > trials).any():
+        raise BenchError("a cell's count of events lies outside 0 to its count of reads")
+    share = events.sum() / trials.sum()
+    cells = len(events)
+    variance = ((events - share * trials) ** 2).sum() / (cells * (cells - 1)) / trials.mean() ** 2
+    count = cells if variance == 0 else min(max(share * (1 - share) / variance, cells), trials.sum())
+    centre = (share + z * z / (2 * count)) / (1 + z * z / count)
+    half = z * math.sqrt(share * (1 - share) / count + z * z / (4 * count * count)) / (1 + z * z / count)
+    low = 0.0 if share == 0 else max(centre - half, 0.0)
+    return 100 * share, 100 * low, 100 * min(centre + half, 1.0)
 
 
 def hamming_distance(reads):
@@ -333,10 +479,60 @@ def hamming_distance(reads):
     return sum(bin(keys[first] ^ keys[second]).count("1") for first, second in pairs) / len(pairs)
 
 
+def column_rows(offsets, cells):
+    """The model's rows of one condition: each column of each die with its die's offset."""
+    return [(offset, list(column)) for offset, die in zip(offsets, cells) for column in die]
+
+
+def split_figures(split, folder, header, netlist, measured, offsets, conditions, at_golden):
+    """Figures of one split of the chains' spread, with every die's offset as given."""
+    deviations = population(split)
+
+    # the 320 cells of the bit error rate simulated, every cell from the closed form
+    simulated, levels = cell_differences(folder, header, netlist, deviations[:, 0].tolist(), conditions)
+    cells = [bridge_difference(level, netlist, deviations) for level in levels]
+    closed_form_error = max(numpy.abs(closed[:, 0] - numpy.array(exact)).max() for closed, exact in zip(cells, simulated))
+
+    parameters = measured[0][0]
+    reads = run(folder, f"reads_{split}", parameters, list(zip(offsets[0], simulated[0])), READS, NOISE_SEED, noise=True)
+    stretch = run(folder, f"population_{split}", parameters, column_rows(offsets[0], cells[0]), POPULATION_READS, NOISE_SEED + 2, noise=True)
+    if at_golden:
+        golden = stretch
+    else:
+        # Only the golden read itself is compared, and a read's noise depends on the seed, the die
+        # and the read alone, so one read gives the same golden read as the first of many.
+        golden = run(folder, f"golden_{split}", measured[1][0], column_rows(offsets[1], cells[1]), 1, NOISE_SEED + 1, noise=True)
+
+    found = {
+        "closed_form_error_uv": closed_form_error * 1e6,
+        "cells": cells[0].size,
+        "cell_sigma_mv": numpy.std(cells[0], ddof=1) * 1e3,
+        "cells_positive_pct": 100 * numpy.mean(cells[0] > 0),
+        "ber_cells_positive_pct": 100 * numpy.mean(numpy.array(simulated[0]) > 0),
+        "cell_sign_changes_pct": sign_changes(cells[0].reshape(DIES, -1), cells[-1].reshape(DIES, -1)),
+    }
+    inputs = [cells[index] + numpy.array(offsets[index])[:, numpy.newaxis, numpy.newaxis] for index in (0, -1)]
+    found["input_sign_changes_pct"] = sign_changes(inputs[0].reshape(DIES, -1), inputs[-1].reshape(DIES, -1))
+    found["ber_pct"] = error_rate(reads, simulated[0], offsets[0])
+    found["ones_pct"] = ones_share(reads)
+    found["hamming_bits"] = hamming_distance(reads)
+    for name, (events, trials) in (("undecided", undecided_counts(stretch)),
+                                   ("flips", flip_counts(golden, stretch, skip_first=at_golden))):
+        share, low, high = share_interval(events, trials)
+        found.update({f"{name}_pct": share, f"{name}_low_pct": low, f"{name}_high_pct": high, f"{name}_cells": len(events)})
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--split", choices=sorted(SPLITS), default="equal", help="share of a chain's spread in li1, mcon and via")
+    parser.add_argument("--split", default="equal",
+                        help=f"share of a chain's spread in li1, mcon and via: one or more of {', '.join(sorted(SPLITS))}, "
+                        "comma-separated; the figures of every split after the first carry its name in front")
     options = parser.parse_args()
+    splits = options.split.split(",")
+    unknown = [split for split in splits if split not in SPLITS]
+    if unknown or len(set(splits)) != len(splits):
+        parser.error(f"--split {options.split}: each of {', '.join(sorted(SPLITS))} at most once")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     header_text = header.read_text()
@@ -348,36 +544,26 @@ def main():
     conditions = [(vdd, temp)] if at_golden else [(vdd, temp), GOLDEN]
     headers = [header_text] if at_golden else [header_text, header_variant(header_text, vdd=GOLDEN[0], temp=GOLDEN[1])]
     measured = [loop_and_noise(folder, text, netlist, tag) for text, tag in zip(headers, ("", "_golden"))]
-    offsets = die_offsets(folder, header_text, netlist, conditions, [duty for _, duty in measured])
-    cells = cell_differences(folder, header, netlist, population(options.split), conditions)
+    shares = [dac_share(folder, parameters, SHARE_SEED) for parameters, _ in measured]
+    offsets = die_offsets(folder, header_text, netlist, conditions, [duty for _, duty in measured], shares)
 
     parameters = measured[0][0]
-    reads = run(folder, "reads", parameters, list(zip(offsets[0], cells[0])), READS, NOISE_SEED, noise=True)
-    if at_golden:
-        golden = reads
-    else:
-        # Only the golden read itself is compared, and a read's noise depends on the seed, the die
-        # and the read alone, so one read gives the same golden read as the first of 200.
-        golden = run(folder, "golden", measured[1][0], list(zip(offsets[1], cells[1])), 1, NOISE_SEED + 1, noise=True)
-
-    differences = numpy.array(cells[0])
     for name, value in printed(parameters).items():
         if name != "offset_uv":
             print(f"{name} = {value:.6g}")
     print(f"noise_white_nv = {parameters['noise_white_v'] * 1e9:.4g}")
     print(f"flicker_corner_hz = {parameters['flicker_corner_hz']:.4g}")
+    print(f"dac_up_share = {shares[0][0]:.4g}")
+    print(f"dac_down_share = {shares[0][1]:.4g}")
     print(f"offset_mean_uv = {numpy.mean(offsets[0]) * 1e6:.4g}")
     print(f"offset_sigma_mv = {numpy.std(offsets[0], ddof=1) * 1e3:.4g}")
-    print(f"cell_sigma_mv = {numpy.std(differences, ddof=1) * 1e3:.4g}")
-    print(f"cells_positive_pct = {100 * numpy.mean(differences > 0):.4g}")
-    print(f"cell_sign_changes_pct = {sign_changes(cells[0], cells[-1]):.4g}")
-    inputs = [[[cell + offset for cell in die] for die, offset in zip(cells[index], offsets[index])] for index in (0, -1)]
-    print(f"input_sign_changes_pct = {sign_changes(*inputs):.4g}")
-    print(f"ber_pct = {error_rate(reads, cells[0], offsets[0]):.4g}")
-    print(f"undecided_pct = {undecided_share(reads):.4g}")
-    print(f"flips_pct = {flip_rate(golden, reads, skip_first=at_golden):.4g}")
-    print(f"ones_pct = {ones_share(reads):.4g}")
-    print(f"hamming_bits = {hamming_distance(reads):.4g}")
+    for die, offset in enumerate(offsets[0]):
+        print(f"die{die + MISMATCH_SEED}_offset_uv = {offset * 1e6:.6g}")
+
+    for index, split in enumerate(splits):
+        prefix = f"{split}_" if index else ""
+        for name, value in split_figures(split, folder, header, netlist, measured, offsets, conditions, at_golden).items():
+            print(f"{prefix}{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

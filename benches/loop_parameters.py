@@ -1,15 +1,21 @@
 """The model's loop parameters at one corner, from the offset bench, the loop bench and int2's capacitors."""
 
 import re
+import sys
 from pathlib import Path
 
 from simulation import ROOT, BenchError, figures, inline, run_deck, subcircuits
+
+sys.path.insert(0, str(ROOT))
+from model.harness import CELLS, quantizer_counts, run  # noqa: E402
 
 PERIOD = 50e-9
 OFFSET_FIGURES = ["window_ns", "duty", "idac_ua", "gm_ms", "vfs_mv", "vos_mv"]
 LOOP_FIGURES = ["balance_uv", "vq_mv", "dc_gain", "ramp_v_per_us", "y1_limit_v"]
 # The loop bench's ramp is for 1 mV past the balance
 RAMP_INPUT = 1e-3
+# Reads of the zero-input column that gives the DAC's share, about 160,000 cycles
+SHARE_READS = 20
 
 
 def capacitor_areas(netlist_text, cell):
@@ -46,10 +52,17 @@ def int2_ratios(netlist_text):
     return total["cs"] / total["ci"], total["cff"] / total["ci"]
 
 
-def measure(folder, header, netlist, tag=""):
-    """Parameters of the model (SI units) and the bench figures behind them."""
+def measure(folder, header, netlist, tag="", offset=None):
+    """Parameters of the model (SI units) and the bench figures behind them.
+
+    offset holds the figures of an offset bench that has run already, in place of a run here.
+    """
     defined = subcircuits(netlist)
-    offset = figures(run_deck(inline(ROOT / "benches" / "offset.sp", defined), f"offset{tag}", folder, header, netlist), OFFSET_FIGURES)
+    if offset is None:
+        offset = run_deck(inline(ROOT / "benches" / "offset.sp", defined), f"offset{tag}", folder, header, netlist)
+        offset = figures(offset, OFFSET_FIGURES)
+    else:
+        offset = {name: offset[name] for name in OFFSET_FIGURES}
     loop = figures(run_deck(inline(ROOT / "benches" / "model_blocks.sp", defined), f"loop{tag}", folder, header, netlist), LOOP_FIGURES)
     if loop["dc_gain"] <= 0:
         raise BenchError("the loop bench found no DC gain within y1's linear range")
@@ -66,6 +79,7 @@ def measure(folder, header, netlist, tag=""):
         "cint_f": gm * RAMP_INPUT / (loop["ramp_v_per_us"] * 1e6),
         "dc_gain": loop["dc_gain"],
         "idac_a": offset["idac_ua"] * 1e-6,
+        "idac_up_excess_a": 0.0,
         "window_s": offset["window_ns"] * 1e-9,
         "cs_ratio": cs_ratio,
         "cff_ratio": cff_ratio,
@@ -94,3 +108,14 @@ def printed(parameters):
         "offset_uv": parameters["offset_v"] * 1e6,
         "y1_limit_v": parameters["y1_limit_v"],
     }
+
+
+def dac_share(folder, parameters, seed, vin=0.0):
+    """Shares (up, down) of counted cycles at q = +1 and -1, from the noisy model on a column at vin (zero offset)."""
+    if parameters["noise_white_v"] <= 0:
+        raise BenchError("the DAC's share needs the input noise, and noise_white_v is not positive")
+    run(folder, "dac_share", {**parameters, "offset_v": 0.0}, [(0.0, [vin] * CELLS)], SHARE_READS, seed, noise=True)
+    counted, up, down = quantizer_counts(Path(folder) / "dac_share.log")
+    if counted == 0:
+        raise BenchError("the share run counted no cycle")
+    return up / counted, down / counted

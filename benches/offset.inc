@@ -6,6 +6,14 @@ vdd vdd 0 {vdd}
 .csparam planted_dac_ua={planted_dac * 1e6}
 .csparam vdd_level={vdd}
 
+* Share of cycles that the loop spends at +1, and as many at -1, at its threshold
+* Most cycles there have q = 0. The value is the noisy model's share on a zero-input column at tt
+* (dac_share of loop_parameters.py, printed as share_up and share_down by the offset_dac_planted
+* bench). It is 0.130 at ss and 0.143 at ff. The DAC term of a mismatch sample is a few uV at most
+* and moves in proportion, by a tenth of a uV or so, so the tt share serves every corner.
+.param dac_share=0.139
+.csparam share={dac_share}
+
 * host bias, bias block, references, bridge drive and column with cell 0 selected
 .include front.inc
 
@@ -139,9 +147,9 @@ while state < 3
   let state = state + 1
 end
 
-* The DAC is on for the window's share of each cycle, and +1 and -1 come equally often at the
-* threshold, so its mismatch moves the threshold by the duty times the mean of the two balances.
-let threshold = balance[0] + duty * ((balance[1] + balance[2])/2 - balance[0])
+* The DAC is on for the window's share of a cycle, at +1 in the share of cycles above and at -1 in
+* as many. In every other cycle q is 0 and the DAC dumps, as in state 0.
+let threshold = balance[0] + duty * share * ((balance[1] - balance[0]) + (balance[2] - balance[0]))
 let vos_gm_int1 = -1e3 * balance[0]
 let vos = -1e3 * threshold
 let vos_dac = vos - vos_gm_int1
@@ -169,6 +177,7 @@ let balance_down_mv = 1e3 * balance[2]
 echo "window_ns = $&window_ns"
 echo "window_start_ns = $&window_start_ns"
 echo "duty = $&duty"
+echo "dac_share = $&share"
 echo "balance_up_mv = $&balance_up_mv"
 echo "balance_down_mv = $&balance_down_mv"
 echo "idac_ua = $&idac_ua"
@@ -186,9 +195,6 @@ if planted_mv ne 0
   echo "planted_error_mv = $&planted_error"
 end
 if planted_dac_ua ne 0
-  let vos_dac_expected = -1e3 * duty * 1e-6 * planted_dac_ua/(2 * gm)
-  let planted_error = abs(vos_dac - vos_dac_expected)
-  echo "vos_dac_expected_mv = $&vos_dac_expected"
-  echo "planted_error_mv = $&planted_error"
+  echo "planted_dac_ua = $&planted_dac_ua"
 end
 .endc

@@ -189,9 +189,10 @@ Icarus (build/crossings-decide.txt). Every conversion gave the right bit.
 Offset over 300 mismatch samples
 --------------------------------
 
-``make mismatch`` runs the offset bench over 300 mismatch samples at tt, with fixed seeds, on the
-extracted Gm cell and int1 (build/mismatch.txt). Every finger of the drawn input pairs draws its
-own mismatch.
+``make mismatch`` runs the offset bench over 300 mismatch samples at tt, with fixed seeds (1 to
+300), on the extracted Gm cell and int1 of the mirrored layouts with the merged extraction
+(build/mismatch.txt, run with this revision's circuits and offset bench, which weights the DAC's
+states by a share of 0.139). Every finger of the drawn input pairs draws its own mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -201,19 +202,25 @@ own mismatch.
      - 300 samples at tt
    * - input-referred offset sigma, Gm, int1 and DAC (mV)
      - 0.4 or less
-     - 0.298
+     - 0.299 (95 % interval 0.277 to 0.325)
    * - its Gm and int1 part, sigma (mV)
      -
-     - 0.298
+     - 0.299
    * - its DAC part, sigma (mV)
      -
-     - 0.0014
+     - 0.00045
    * - offset range over the samples (mV)
      -
-     - -0.876 to 0.939
+     - -0.930 to 0.708
    * - VFS range over the samples (mV)
      -
-     - 5.73 to 6.38
+     - 5.71 to 6.25
+   * - DAC common-mode charge, mean and 3 sigma (fC)
+     - -5 to 5
+     - -2.99 to 3.20
 
-The DAC's part is small because +1 and -1 use the same sink and source, so only the switches
-can tell them apart.
+The 95 % interval takes the samples' sigma through the chi-square quantiles of 299 degrees of
+freedom, and its upper end stays below the specification's 0.4 mV. The first 30 samples, which CI
+draws, give 0.360 mV, and the first 20, which the key statistics' dies take, 0.357 mV. The DAC's
+part is small because +1 and -1 use the same sink and source, so only the switches can tell them
+apart, and because the loop spends only 0.139 of its cycles at each of them at its threshold.

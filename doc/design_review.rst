@@ -7,7 +7,7 @@ failing case, how serious it is, the fix now in the design, and the test or run 
 A second reading of the plan and the specification added the cases S1 and S2. A review of the
 first whole circuit, with three blocks run at the crossings and a typical conversion's waveforms,
 added R16 to R24. A review of the drawn core, the model and the key statistics, with a clean
-clone's CI run and the extracted capacitance of every differential net, added R25 to R31. The
+clone's CI run and the extracted capacitance of every differential net, added R25 to R31. A review of the CPU cuts, the merged extraction and the bridge's drift added R32 to R36. The
 figures in the fixes of R16 to R31 come from the clean-clone CI run that the README cites,
 unless a row names another run.
 
@@ -222,9 +222,10 @@ unless a row names another run.
        chain's variance each (2 mV sigma of difference in all), and takes every cell's difference
        from an ngspice run of the cell under the column's front (host bias, mirrors, references
        and bridge drive) at the bench's supply and temperature and at 1.8 V, 27 C. With the
-       assumed split 0.94 % of the cells change sign at -40 C and 0.63 % at 85 C, and the flips
-       figure is 0.18 % at 1.62 V, -40 C (keystats runs, model). A via-only and a li1-heavy split
-       are recorded beside it in doc/model.rst (``make keystats-splits``).
+       assumed split 0.66 % of 6,400 cells change sign at -40 C and 0.42 % at 85 C, and the flips
+       are 0.34 to 0.35 % at -40 C and 0.03 % or less at 85 C. A via-only and a li1-heavy split
+       are recorded beside it in doc/model.rst, all three from one ``make keystats-splits`` run
+       on the same dies (model, 2026-12-21).
      - bit_flips at the four corners of the range, and the known-answer test in
        tests/test_keystats.py (li1 +5 % and via -5.46 % in one chain read +26.0 uV at 27 C and
        -32.1 uV at -40 C through ngspice)
@@ -285,3 +286,53 @@ unless a row names another run.
        finds no violation. signoff/pending holds the row ``layout:antenna`` with a 'tool:' reason.
      - ``make antenna`` in CI, tests/test_antenna.py
 
+   * - R32
+     - The crossings record and its two pending rows come from a run made before int1 was
+       redrawn as mirrored halves, the Gm's pins moved and the merged extraction arrived, and
+       the two common-mode loops kept less than two degrees at cold_slow.
+     - serious
+     - Open. The record is not yet re-run on this tree, and its two misses stay listed in
+       signoff/pending under crossings keys.
+     - none yet
+   * - R33
+     - The key statistics' 20 die offsets had a sigma of 0.20 mV and a mean of +98 uV, while the
+       offset row measured 0.361 mV over 30 samples on the same tree.
+     - serious
+     - The die deck held the selected cell alone, no clock generator, and sat in a subcircuit of
+       its own, so the kit's draw, made device by device in the order of the netlist, gave every
+       device another value than in the offset bench for the same seed. Over seeds 1 to 20 at tt
+       the offset bench gave 0.357 mV and the old die deck 0.248 mV, with no seed agreeing, and the
+       old deck's seeds 11 to 30 gave the 0.20 mV. The die deck is now the offset bench's circuit
+       with the seeds of its samples 1 to 20, and each die agrees with its sample within
+       DIE_AGREE uV at 1.8 V, 27 C and at the four crossings of supply and temperature (``make
+       die-offsets``, doc/model.rst).
+     - die_offset_sigma at tt, which 0.20 mV fails, and the recorded ``make die-offsets`` run
+   * - R34
+     - doc/model.rst gave the equal split's flips from one run and CI gave others on the same
+       revision, and the via-only and li1-heavy splits ran with die offsets that had since
+       changed.
+     - serious
+     - The three splits now run together in one keystats run at each crossing, on the same dies
+       and cells (``make keystats-splits``), and every flips figure names its run.
+     - the recorded ``make keystats-splits`` run, and bit_flips at the four crossings in CI
+   * - R35
+     - With 320 cells one cell was 0.31 % of the flips, and the undecided share moved between
+       0.63 and 1.38 % on the same cells.
+     - serious
+     - The bit error rate keeps the specification's 320 cells and 200 reads. The flips and the
+       undecided share read 20 columns of 16 cells a die, 6,400 cells 10 times each, with a 95 %
+       interval that takes the cell as the sampled unit. The 6,080 cells beyond the first column
+       come from a closed form of the bridge whose element resistances and drive current are
+       simulated at each condition, and it agrees with the 320 simulated cells within 0.01 uV.
+     - undecided_cells and bit_flips with their intervals, closed_form_error at every condition
+       of the bench, and tests/test_keystats.py
+   * - R36
+     - The offset bench weighted the DAC's +1 and -1 balances as if q were +1 or -1 in every
+       cycle at the threshold, and the planted DAC case's expected answer used the same formula.
+     - minor
+     - The offset bench and the dies weight each state by the share of cycles that the loop
+       spends in it at the threshold, 0.139 at tt from the noisy model on a zero-input column.
+       The planted case's expected answer is the whole loop's threshold shift in the model with
+       the same 1 uA excess (215 uV), and the deck's DAC term, taken at the planted loop's own
+       share (0.232), lands within 0.0014 mV of it (doc/failures/offset.rst).
+     - offset_dac_planted_error at tt, tests/test_dac_share.py

@@ -114,46 +114,215 @@ model tracks the small inputs as closely as the row's +-0.5 mV.
 Key statistics
 --------------
 
-The keystats bench (benches/keystats.py) draws 320 cells with a fixed seed, as 20 dies of 16, and
-simulates each cell's difference at the bench's supply and temperature. A cell is drawn as twelve
-deviations, the li1, mcon and via of each of its four chains, which bridge_cell takes as the
-parameters ``dl1`` to ``dv4`` (``d1`` to ``d4`` still scale a whole chain, which is how the other
-benches apply an input). Each cell sits selected under a column's front, that is the host bias,
-bias mirrors, references and bridge drive of benches/column_front.inc, and its difference is read
-after its output switches with the kit's resistor models. The 15 idle cells of a column carry no
-current and are left out. The spread is 2 mV sigma of the difference at 1.8 V and 27 C. One chain
-gives 99.8 mV of difference per unit deviation there, so a whole chain has a sigma of 1.00 %.
+The keystats bench (benches/keystats.py) draws 20 dies with a fixed seed, each with 20 columns of
+16 cells, 6,400 cells in all. A cell is drawn as twelve deviations, the li1, mcon and via of each
+of its four chains, which bridge_cell takes as the parameters ``dl1`` to ``dv4`` (``d1`` to ``d4``
+still scale a whole chain, which is how the other benches apply an input). The spread is 2 mV
+sigma of the difference at 1.8 V and 27 C. One chain gives 99.8 mV of difference per unit
+deviation there, so a whole chain has a sigma of 1.00 %.
 
-Each die's readout offset is a mismatch sample of its own, simulated at the bench's supply and
-temperature, so the spread of the 20 offsets is the measured sigma and the systematic offset is
-part of every die's figure. Each die's column is read 200 times in the model, with fresh noise
-each read. The bench prints
+The first column of every die holds the 320 cells of the bit error rate, the specification's
+count. Each of them sits selected under a column's front, that is the host bias, bias mirrors,
+references and bridge drive of benches/column_front.inc, and its difference is simulated after
+its output switches with the kit's resistor models at the bench's supply and temperature. The 15
+idle cells of a column carry no current and are left out. The other 6,080 cells come from a
+closed form of the bridge whose parts are simulated at the same condition:
 
-* ``ber_pct``, decided reads whose bit differs from the sign of the cell plus its die's whole
-  offset, as a share of decided reads,
-* ``undecided_pct``, reads that reach 511 cycles, as a share of all reads,
-* ``flips_pct``, decided reads that differ from the cell's golden read, its first read at 1.8 V
-  and 27 C, leaving out cells whose golden read is undecided. At any other supply or temperature
-  the bench simulates the same cells and the same 20 mismatch samples (the same seeds) at 1.8 V
-  and 27 C too, so a flip is the drift of the bridge and of the readout, or noise, not a fresh
-  draw,
-* ``ones_pct`` and ``hamming_bits``, the share of ones and the mean Hamming distance between the
-  first keys of different dies,
+* the resistance of chain 1's li1, mcon and via in the nominal cell, from their drops and the
+  cell's current,
+* the drive's current with the nominal cell and with every resistor 4 % longer. The drive holds
+  nearly a constant current (the current falls by 0.07 % for the 4 %), and the closed form takes it
+  as a straight line in the cell's resistance.
+
+Each resistor is its element's resistance times its scale in bridge_cell over the nominal scale,
+the cell's current sets the drop from its top to its low node, and each midpoint divides that
+drop. The bench prints the largest difference between the closed form and the 320 simulated cells
+as ``closed_form_error_uv``, and the row closed_form_error holds it at 1 uV or less at every
+condition of the bench. It reads about 0.005 uV, the resolution of the printed differences.
+
+Each die's readout offset is the offset bench's own mismatch sample of the same seed (1 to 20),
+simulated at the bench's supply and temperature (see Die offsets below), so the spread of the 20
+offsets is the measured sigma and the systematic offset is part of every die's figure. The 20
+columns of a die share its offset. The bench prints every die's offset as ``dieN_offset_uv``.
+
+Each die's first column is read 200 times in the model for the bit error rate, the share of ones
+and the Hamming distance. Every column of every die is read 10 times for the undecided share and
+the flips, 64,000 conversions, with fresh noise each read. The bench prints
+
+* ``ber_pct``, decided reads of the 320 cells whose bit differs from the sign of the cell plus its
+  die's whole offset, as a share of decided reads,
+* ``undecided_pct``, reads of the 6,400 cells that reach 511 cycles, as a share of all their reads,
+* ``flips_pct``, decided reads of the 6,400 cells that differ from the cell's golden read, its
+  first read at 1.8 V and 27 C, leaving out cells whose golden read is undecided. At any other
+  supply or temperature the bench simulates the same cells and the same 20 mismatch samples (the
+  same seeds) at 1.8 V and 27 C too, so a flip is the drift of the bridge and of the readout, or
+  noise, not a fresh draw,
+* ``undecided_low_pct``, ``undecided_high_pct``, ``flips_low_pct`` and ``flips_high_pct``, the 95 %
+  interval of each share,
+* ``ones_pct`` and ``hamming_bits``, the share of ones of the 320 cells and the mean Hamming
+  distance between the first keys of different dies,
 * ``cell_sigma_mv`` and ``cells_positive_pct``, the spread and the share of positive cells of the
-  simulated differences,
+  6,400 differences, and ``ber_cells_positive_pct``, the share of positive cells of the 320,
 * ``cell_sign_changes_pct`` and ``input_sign_changes_pct``, the cells whose difference, and whose
   difference plus its die's offset, has the other sign than at 1.8 V and 27 C.
 
-signoff runs it at tt, 1.8 V and 27 C for the bit error rate, the undecided cells and the share
-of ones, and at the four corners of 1.62 to 1.98 V and -40 to 85 C for the flips.
+A cell's reads are not independent (most of them go one way), so the intervals take the cell as
+the sampled unit. The share's variance comes from the spread of the cells' own counts, and the
+Wilson interval is taken on the count of reads that gives that variance. With 64 of 6,400 cells
+undecided in every read and none in the others, the 1 % share has an interval of 0.78 to 1.28 %.
+
+signoff runs the bench at tt, 1.8 V and 27 C for the bit error rate, the undecided cells and the
+share of ones, and at the four corners of 1.62 to 1.98 V and -40 to 85 C for the flips.
 
 Note that a cell needs some 18 uV to decide within 511 cycles, while the input noise after the
 cascaded averaging of a long conversion is about 5 uV by hand estimate: the 16.1 nV/rtHz white
 density at tt gives 51 uV a cycle and about 4 uV over some 500 cycles, and the 4.25 kHz flicker
 corner adds about 3 uV from 1 Hz up to the 40 kHz of a 25 us conversion. Cells close enough to
 zero to be decided wrongly therefore mostly end undecided, and the bit error rate stays far below
-the undecided share. The test with doubled noise starts from four times the measured density for
-that reason.
+the undecided share. At 2 mV sigma about 0.7 % of the sums of cell and offset lie within 18 uV of
+zero, so the undecided share sits near the stretch row's 1 % by construction. The test with
+doubled noise starts from four times the measured density for that reason.
+
+Die offsets
+-----------
+
+A die's offset comes from the balances of the offset bench's circuit with the DAC dumping, at +1
+and at -1 (b0, b_up and b_dn). The die deck is benches/offset.sp up to its control block, run
+with the seed of the offset bench's sample of the same number. The kit draws the mismatch of each
+device in the order of the netlist, so only this circuit gives a die the same draw as the offset
+bench's sample. Each balance is the servo operating point that the offset bench uses to bracket
+its bisection, which lands within 10 nV of it.
+
+The DAC is on for the window's share of a cycle (the duty D), at +1 in a share p of the cycles
+at the threshold and at -1 in as many, and dumps in every other cycle, so the threshold is
+b0 + D p ((b_up - b0) + (b_dn - b0)) and the offset its negative. p comes from the noisy model on
+a column at zero input, 20 reads (``dac_share`` in benches/loop_parameters.py), at each
+condition of the bench. It is 0.139 at tt. Without noise the loop would sit at q = 0 at its
+threshold. The offset bench itself takes p as a fixed 0.139 at every corner, where it measures
+0.130 at ss and 0.143 at ff. Over 30 mismatch samples the DAC term has a sigma of 0.53 uV
+and stays within 1.6 uV of zero, so the choice moves no figure. Note that p grows with the input that the loop has
+to cancel. A planted 1 uA excess on the +1 sink moves the threshold by 215 uV, where the loop
+spends 0.232 of its cycles at each of +1 and -1. The planted DAC case therefore takes the deck's
+DAC term at the loop's own share at the planted threshold (tests/cases/offset_dac_planted).
+
+The two columns below are the offset at tt of the offset bench's samples 1 to 20 (``make
+die-offsets``) and of the die deck as it ran before, with the same seeds (the previous revision's
+die_offsets of benches/keystats.py, run over seeds 1 to 100 at tt on this revision's netlists). The old deck weighted its DAC
+states with a share of one half, which moves a die by 2 uV at most. The new die deck's column
+comes from the keystats run of ``make die-offsets``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Seed
+     - offset bench (uV)
+     - old die deck (uV)
+     - die deck now (uV)
+   * - 1
+     - -509.6
+     - +260.6
+     - -509.6
+   * - 2
+     - +32.1
+     - +277.1
+     - +32.1
+   * - 3
+     - -553.3
+     - -212.2
+     - -553.3
+   * - 4
+     - -930.5
+     - +474.8
+     - -930.5
+   * - 5
+     - +184.1
+     - +56.7
+     - +184.1
+   * - 6
+     - +309.1
+     - -28.5
+     - +309.1
+   * - 7
+     - +341.6
+     - -263.0
+     - +341.6
+   * - 8
+     - +15.5
+     - -351.3
+     - +15.5
+   * - 9
+     - -585.5
+     - -52.1
+     - -585.5
+   * - 10
+     - -306.1
+     - +98.6
+     - -306.1
+   * - 11
+     - -238.6
+     - -434.3
+     - -238.6
+   * - 12
+     - +10.3
+     - +357.9
+     - +10.3
+   * - 13
+     - -340.5
+     - -66.3
+     - -340.5
+   * - 14
+     - -129.5
+     - +320.5
+     - -129.5
+   * - 15
+     - -151.4
+     - +177.3
+     - -151.4
+   * - 16
+     - +143.9
+     - -24.1
+     - +143.9
+   * - 17
+     - -125.3
+     - -23.7
+     - -125.3
+   * - 18
+     - -30.4
+     - -186.2
+     - -30.4
+   * - 19
+     - +181.3
+     - +83.8
+     - +181.3
+   * - 20
+     - +504.0
+     - +277.8
+     - +504.0
+   * - sigma
+     - 356.5
+     - 248.4
+     - 356.5
+   * - mean
+     - -108.9
+     - +37.2
+     - -108.9
+
+No seed agreed, and the two columns are not even correlated (-0.14). The old deck's circuit held
+the selected cell alone in a subcircuit of its own, so the same seed reached the Gm cell, int1
+and the DAC through another order of draws. Over 100 seeds the old deck gave 0.320 mV, close to
+the offset bench's 0.299 mV over 300, so its draw was not narrow. Its seeds 11 to 30, which
+keystats used in CI, gave 0.2025 mV with a mean of +98 uV. The old deck was the wrong one: it
+drew a sample of its own, not the offset bench's, and the key statistics rested on that sample.
+
+In the same ``make die-offsets`` run each die agrees with the offset bench's sample of its seed
+within 0.005 uV at 1.8 V and 27 C, and within 0.088 uV at the four crossings (1.62 V, -40 C:
+0.088 uV; 1.98 V, -40 C: 0.007 uV; 1.62 V, 85 C: 0.010 uV; 1.98 V, 85 C: 0.035 uV), 100 pairs in
+all. The remaining difference is the share, 0.139 in the offset bench at every corner against
+the model's own at each condition. The 20 dies have a sigma of 0.357 mV and a mean of -109 uV at
+tt, and 0.348 to 0.362 mV at the crossings. The row die_offset_sigma holds the tt figure within
+the 95 % range of a 20-sample sigma at the 300-sample 0.299 mV, 0.205 to 0.393 mV, which the old
+deck's 0.2025 mV fails.
 
 Spread among li1, mcon and via
 ------------------------------
@@ -174,15 +343,15 @@ and none can change sign. The drift that does not scale comes from the differenc
 elements' coefficients (at -40 C li1 keeps 3.1 points more than via and 5.3 more than mcon), so it
 is largest when the spread sits evenly on elements that drift apart.
 
-The keystats runs below (model) differ only in the split. Every split scales the same normal
-draw, and the figures are the cells whose difference changes sign between 1.8 V, 27 C and -40 C or 85 C
-(the same at both supplies), and the flips at the four crossings. The equal split's figures come
-from ``signoff sim signoff/keyread.toml keystats --corner tt --at vdd=1.62,1.98 --at temp=-40,85``,
-the other two from ``make keystats-splits`` (outside CI), all on this revision.
+The figures below come from one run of ``make keystats-splits`` (outside CI, 2026-12-21, this revision's benches), which
+runs the keystats bench at the four crossings with all three splits on the same 20 dies, the same
+die offsets and the same normal draw of 6,400 cells, scaled by each split's shares. They are the
+cells whose difference changes sign between 1.8 V, 27 C and -40 C or 85 C (the same at both
+supplies), and the flips at the four crossings with their 95 % intervals (model).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 22 11 11 14 14 14 14
 
    * - Split of a chain's variance (li1, mcon, via)
      - sign changes at -40 C
@@ -192,37 +361,38 @@ the other two from ``make keystats-splits`` (outside CI), all on this revision.
      - flips at 1.62 V, 85 C
      - flips at 1.98 V, 85 C
    * - a third each (assumed)
-     - 0.94 %
-     - 0.63 %
-     - 0.18 %
-     - 0 %
-     - 0 %
-     - 0 %
+     - 0.66 %
+     - 0.42 %
+     - 0.34 % (0.23 to 0.51)
+     - 0.35 % (0.24 to 0.53)
+     - 0.03 % (0.0091 to 0.099)
+     - 0.0032 % (0.00087 to 0.012)
    * - via only
      - 0 %
      - 0 %
-     - 0 %
-     - 0 %
-     - 0 %
-     - 0 %
+     - 0 % (0 to 0.06)
+     - 0 % (0 to 0.06)
+     - 0 % (0 to 0.06)
+     - 0 % (0 to 0.06)
    * - li1 heavy (two thirds, one sixth, one sixth)
-     - 0.94 %
-     - 0.31 %
-     - 0.31 %
-     - 0.32 %
-     - 0 %
-     - 0 %
+     - 0.66 %
+     - 0.28 %
+     - 0.23 % (0.14 to 0.37)
+     - 0.23 % (0.14 to 0.38)
+     - 0.021 % (0.0071 to 0.06)
+     - 0.022 % (0.0061 to 0.081)
 
 A bit follows the sign of its cell plus its die's offset, so a cell that changes sign flips only
-if its die's offset is smaller than its drift, and a cell far from zero can flip when the offset
-brings it near its threshold. With equal shares the five cells that change sign all sit on
-dies whose offsets keep them on one side, and the 0.18 % at 1.62 V and -40 C comes from a cell of
-+462 uV on a die of -379 uV, which the drift of the bridge takes from 83 uV above its threshold to
-15 uV below it. With two thirds in li1 a cell 20 uV below its threshold at 1.8 V and 27 C moves
-43 uV above it at -40 C and flips in every read. Over the cells, apart from a common scale, the
-differences move by 44 uV rms from 27 C to -40 C and 23 uV rms to 85 C with equal shares. The
-flips of this small population hang on one or two cells either way, so the table gives the size
-of the effect, about a third of a percent at most, not a yield.
+if its die's offset does not keep the sum on one side, and a cell far from zero can flip when the
+drift of the bridge or of the offset carries its sum across zero. With equal shares 0.66 % of the
+6,400 cells change sign at -40 C and 0.42 % at 85 C, and the sums of cell and offset of 0.86 % and
+0.27 to 0.42 % of them (``input_sign_changes_pct``). The flips are largest at -40 C, where li1
+keeps 3.1 points more of its resistance than via and 5.3 more than mcon, and a few hundredths of
+a percent at 85 C. With the spread in via alone no cell changes sign, the sums of 0.09 to 0.20 %
+of the cells change sign through the offset's own drift, and no decided read flips in this run.
+Every figure stays two orders of magnitude below the stretch row's 3 %. The intervals are 95 %,
+with the cell as the sampled unit, over the 6,326 to 6,353 cells whose golden read decided. One
+interval's lower end printed as 5e-18 % in this run, which the bench now prints as 0.
 
 Error budget
 ------------

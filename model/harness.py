@@ -14,7 +14,11 @@ CELLS = 16
 
 # Names of the parameter file, in SI units
 PARAMETERS = ("period_s", "gm_s", "cint_f", "dc_gain", "idac_a", "window_s", "cs_ratio", "cff_ratio",
-              "vq_up_v", "vq_dn_v", "offset_v", "noise_white_v", "flicker_corner_hz", "y1_limit_v")
+              "vq_up_v", "vq_dn_v", "offset_v", "noise_white_v", "flicker_corner_hz", "y1_limit_v",
+              "idac_up_excess_a")
+
+# Cycles with int_rst low, and those of them with q at +1 and at -1, over a whole run
+QUANTIZER_COUNTS = ("counted_cycles", "up_cycles", "down_cycles")
 
 
 class HarnessError(RuntimeError):
@@ -96,6 +100,20 @@ def read_output(text, dies, reads):
     if len(found) != dies * reads:
         raise HarnessError(f"{len(found)} reads in the output, {dies * reads} expected")
     return found
+
+
+def quantizer_counts(path):
+    """counted_cycles, up_cycles and down_cycles, as the testbench prints them at the end of a run's log."""
+    text = Path(path).read_text()
+    found = {}
+    for name in QUANTIZER_COUNTS:
+        values = re.findall(rf"(?m)^{name} = (.*)$", text)
+        if len(values) != 1 or not re.fullmatch(r"[0-9]+", values[0].strip()):
+            raise HarnessError(f"{path}: no single line '{name} = N' with a whole number")
+        found[name] = int(values[0])
+    if found["up_cycles"] + found["down_cycles"] > found["counted_cycles"]:
+        raise HarnessError(f"{path}: more cycles at +1 and -1 than counted cycles")
+    return tuple(found[name] for name in QUANTIZER_COUNTS)
 
 
 def run(folder, name, parameters, dies, reads, seed, noise, binary=BINARY):

@@ -21,6 +21,7 @@ module keyread_analog (
     real cint_f;
     real dc_gain;
     real idac_a;
+    real idac_up_excess_a;
     real window_s;
     real cs_ratio;
     real cff_ratio;
@@ -41,7 +42,8 @@ module keyread_analog (
     // Half-cycle coefficients
     real k_half;
     real leak_half;
-    real k_dac;
+    real k_dac_up;
+    real k_dac_down;
     real white_sigma;
     real flicker_a [FLICKER_POLES];
     real flicker_sigma [FLICKER_POLES];
@@ -80,7 +82,9 @@ module keyread_analog (
 
         k_half = gm_s * (period_s / 2.0) / cint_f;
         leak_half = $exp(-k_half / dc_gain);
-        k_dac = idac_a * window_s / cint_f;
+        // The DAC moves idac_a at -1, and idac_up_excess_a more than that at +1
+        k_dac_up = (idac_a + idac_up_excess_a) * window_s / cint_f;
+        k_dac_down = idac_a * window_s / cint_f;
 
         // A one-sided density S averaged over T/2 has a variance of S/T
         white_sigma = noise_white_v / $sqrt(period_s);
@@ -171,7 +175,7 @@ module keyread_analog (
             q = y2 > vq_up_v ? 1 : (y2 < vq_dn_v ? -1 : 0);
 
             // First half of this cycle: Gm and the DAC window, then int2 samples y1 at the falling edge
-            y1 = clipped(leak_half * y1 + k_half * input_v() - q * k_dac);
+            y1 = clipped(leak_half * y1 + k_half * input_v() - q * (q > 0 ? k_dac_up : k_dac_down));
             sample = y1;
         end
         q_up <= q > 0;

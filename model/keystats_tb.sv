@@ -5,7 +5,7 @@
 module keystats_tb;
 
     localparam real PERIOD = 50.0;
-    localparam int MAX_DIES = 64;
+    localparam int MAX_DIES = 1024;
     localparam int READ_CYCLE_LIMIT = 9000;
 
     logic clk = 1'b0;
@@ -45,11 +45,19 @@ module keystats_tb;
     int read_cycles = 0;
     bit reading = 1'b0;
 
+    // Quantizer states over every counted cycle of the run
+    longint counted_cycles = 0;
+    longint up_cycles = 0;
+    longint down_cycles = 0;
+
     // Each cell's cycle count is the number of falling edges that saw int_rst low, which is the
     // number of q values the logic added up. int_rst and sel are read before the edge updates them.
     always @(negedge clk) begin
         if (rst_n && int_rst === 1'b0) begin
             for (int index = 0; index < 16; index++) if (sel[index]) cell_cycles[index]++;
+            counted_cycles++;
+            up_cycles += q_up === 1'b1;
+            down_cycles += q_dn === 1'b1;
         end
     end
 
@@ -201,6 +209,9 @@ module keystats_tb;
 
         $display("keystats: %0d dies, %0d reads each, %0d cells, %0d undecided", die_count, reads,
                  die_count * reads * 16, undecided_count);
+        $display("counted_cycles = %0d", counted_cycles);
+        $display("up_cycles = %0d", up_cycles);
+        $display("down_cycles = %0d", down_cycles);
         $finish;
     end
 

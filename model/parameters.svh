@@ -81,10 +81,10 @@ endtask
 // version of the model is refused instead of running with stale values.
 
 task automatic load_params(input string path, output bit ok);
-    string names [14] = '{"period_s", "gm_s", "cint_f", "dc_gain", "idac_a", "window_s", "cs_ratio",
+    string names [15] = '{"period_s", "gm_s", "cint_f", "dc_gain", "idac_a", "window_s", "cs_ratio",
                           "cff_ratio", "vq_up_v", "vq_dn_v", "offset_v", "noise_white_v", "flicker_corner_hz",
-                          "y1_limit_v"};
-    bit [13:0] seen = '0;
+                          "y1_limit_v", "idac_up_excess_a"};
+    bit [14:0] seen = '0;
     string line;
     string name;
     string token;
@@ -119,7 +119,7 @@ task automatic load_params(input string path, output bit ok);
         end
 
         found = -1;
-        for (int index = 0; index < 14; index++) if (names[index] == name) found = index;
+        for (int index = 0; index < 15; index++) if (names[index] == name) found = index;
         if (found < 0 || seen[found]) begin
             params_error = $sformatf("%s:%0d: %s parameter '%s'", path, line_number, found < 0 ? "unknown" : "repeated", name);
             $fclose(file);
@@ -141,12 +141,13 @@ task automatic load_params(input string path, output bit ok);
             10: offset_v = value;
             11: noise_white_v = value;
             12: flicker_corner_hz = value;
-            default: y1_limit_v = value;
+            13: y1_limit_v = value;
+            default: idac_up_excess_a = value;
         endcase
     end
     $fclose(file);
 
-    for (int index = 0; index < 14; index++) begin
+    for (int index = 0; index < 15; index++) begin
         if (!seen[index]) begin
             params_error = $sformatf("%s: parameter '%s' is missing", path, names[index]);
             return;

@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).parent.parent
@@ -171,13 +172,20 @@ def test_every_split_keeps_the_chain_sigma(split):
 
 def test_population_is_one_draw_scaled_by_the_split():
     equal, heavy = keystats.population("equal"), keystats.population("li1_heavy")
-    assert len(equal) == keystats.DIES and len(equal[0]) == 16 and len(equal[0][0]) == 4
+    assert equal.shape == (keystats.DIES, keystats.COLUMNS, 16, 4, 3)
     ratio = [heavy_sigma / equal_sigma for heavy_sigma, equal_sigma in
              zip(keystats.element_sigmas("li1_heavy"), keystats.element_sigmas("equal"))]
     for element in range(3):
-        assert heavy[3][7][2][element] == pytest.approx(equal[3][7][2][element] * ratio[element], rel=1e-12)
-    assert keystats.population("equal") == equal
-    assert all(chain[0] == 0 and chain[1] == 0 for die in keystats.population("via_only") for cell in die for chain in cell)
+        assert heavy[3, 5, 7, 2, element] == pytest.approx(equal[3, 5, 7, 2, element] * ratio[element], rel=1e-12)
+    assert (keystats.population("equal") == equal).all()
+    assert (keystats.population("via_only")[..., :2] == 0).all()
+
+
+def test_first_column_keeps_its_draw_for_any_count_of_columns():
+    many, one = keystats.population("equal"), keystats.population("equal", columns=1)
+    assert one.shape[1] == 1
+    assert (many[:, 0] == one[:, 0]).all()
+    assert not (many[:, 1] == many[:, 0]).any()
 
 
 def test_sign_changes_in_both_orders():
@@ -240,7 +248,146 @@ def kit_run(tmp_path, monkeypatch):
 def test_cell_whose_li1_and_via_cancel_turns_over_when_cold(kit_run):
     folder, header, netlist = kit_run
     nominal = [[0.0] * 3 for _ in range(4)]
-    warm, cold = keystats.cell_differences(folder, header, netlist, [[cancelling_cell()] + [nominal] * 15], [(1.8, 27.0), (1.8, -40.0)])
+    (warm, cold), levels = keystats.cell_differences(folder, header, netlist, [[cancelling_cell()] + [nominal] * 15],
+                                                     [(1.8, 27.0), (1.8, -40.0)])
     assert 15e-6 < warm[0][0] < 40e-6
     assert -48e-6 < cold[0][0] < -20e-6
     assert max(abs(value) for value in warm[0][1:] + cold[0][1:]) < 1e-9
+
+    # the closed form turns the same cell over
+    for level, simulated in zip(levels, (warm, cold)):
+        assert keystats.bridge_difference(level, netlist, numpy.array(cancelling_cell())) == pytest.approx(simulated[0][0], abs=1e-7)
+
+
+# Closed form of the bridge
+
+LEVELS = {"li1_ohm": 697.2, "mcon_ohm": 651.0, "via_ohm": 648.0, "current_a": 200e-6, "resistance_ohm": 1996.2,
+          "slope_a_per_ohm": 0.0}
+SCHEMATIC = ROOT / "tests" / "cases" / "keystats" / "no_netlist.spice"
+
+
+def one_chain(chain, li1=0.0, mcon=0.0, via=0.0):
+    cell = numpy.zeros((4, 3))
+    cell[chain] = (li1, mcon, via)
+    return cell
+
+
+def test_closed_form_known_answers():
+    # Chain 1 1 % long in every element: vp sits at 0.4 V x (1 - 1.01 / 2.01) of the cell's drop
+    # above its low node, where the nominal cell sits at half of it.
+    drop = 200e-6 * 1996.2
+    whole = keystats.bridge_difference(LEVELS, SCHEMATIC, one_chain(0, 0.01, 0.01, 0.01))
+    left = 1996.2 * 2.01
+    resistance = left * 2 * 1996.2 / (left + 2 * 1996.2)
+    assert whole == pytest.approx(200e-6 * resistance * (1 / 2.01 - 0.5), rel=1e-9)
+    assert whole == pytest.approx(-drop * 0.01 / 4, rel=0.01)
+    # a longer chain 2 raises vp and a longer chain 4 raises vn, by the same amount
+    assert keystats.bridge_difference(LEVELS, SCHEMATIC, one_chain(1, via=0.01)) == pytest.approx(
+        -keystats.bridge_difference(LEVELS, SCHEMATIC, one_chain(3, via=0.01)), rel=1e-9)
+    assert keystats.bridge_difference(LEVELS, SCHEMATIC, one_chain(1, via=0.01)) > 0
+
+
+def test_closed_form_follows_the_drive_current():
+    # A drive whose current falls with the cell's resistance lowers a long cell's difference
+    cell = one_chain(0, 0.02, 0.02, 0.02)
+    stiff = keystats.bridge_difference(LEVELS, SCHEMATIC, cell)
+    soft = keystats.bridge_difference({**LEVELS, "slope_a_per_ohm": -1e-7}, SCHEMATIC, cell)
+    assert abs(soft) < abs(stiff)
+    assert keystats.bridge_difference(LEVELS, SCHEMATIC, numpy.zeros((2, 3, 4, 3))).shape == (2, 3)
+
+
+def test_closed_form_refuses_cells_of_another_shape():
+    with pytest.raises(keystats.BenchError):
+        keystats.bridge_difference(LEVELS, SCHEMATIC, numpy.zeros((4, 2)))
+
+
+def test_bridge_levels_from_two_currents():
+    levels = keystats.bridge_levels({"li1": 0.0697, "mcon": 0.0651, "via": 0.0648}, (200e-6, 199.9e-6))
+    assert levels["li1_ohm"] == pytest.approx(697)
+    assert levels["resistance_ohm"] == pytest.approx(1996)
+    assert levels["slope_a_per_ohm"] == pytest.approx(-0.1e-6 / (keystats.LEVEL_STEP * 1996))
+    with pytest.raises(keystats.BenchError):
+        keystats.bridge_levels({"li1": 0.0697, "mcon": 0.0651, "via": 0.0648}, (0.0, 199.9e-6))
+    with pytest.raises(keystats.BenchError):
+        keystats.bridge_levels({"li1": -0.0697, "mcon": 0.0651, "via": 0.0648}, (200e-6, 199.9e-6))
+
+
+def test_closed_form_agrees_with_the_simulated_cells(kit_run):
+    # 32 cells of the population at 1.8 V, 27 C and at -40 C, within 1 uV
+    folder, header, netlist = kit_run
+    cells = keystats.population("equal")[:2, 0]
+    simulated, levels = keystats.cell_differences(folder, header, netlist, cells.tolist(), [(1.8, 27.0), (1.8, -40.0)])
+    for exact, level in zip(simulated, levels):
+        closed = keystats.bridge_difference(level, netlist, cells)
+        assert numpy.abs(closed - numpy.array(exact)).max() < 1e-6
+        assert numpy.abs(numpy.array(exact)).max() > 1e-3
+
+
+# Shares with their intervals
+
+def test_share_interval_known_answers():
+    # 64 of 6,400 cells always undecided, the rest never: 1 % over 6,400 cells
+    events = numpy.array([10] * 64 + [0] * 6336)
+    share, low, high = keystats.share_interval(events, numpy.full(6400, 10))
+    assert share == pytest.approx(1.0)
+    assert 0.75 < low < 0.8 and 1.25 < high < 1.35
+    # the same reads spread evenly over the cells are 64,000 independent reads, a narrower interval
+    spread = numpy.array([1] * 640 + [0] * 5760)
+    share, low, high = keystats.share_interval(spread, numpy.full(6400, 10))
+    assert share == pytest.approx(1.0)
+    assert 0.9 < low < 0.95 and 1.05 < high < 1.1
+
+
+def test_share_interval_with_no_events():
+    share, low, high = keystats.share_interval(numpy.zeros(6400), numpy.full(6400, 10))
+    assert share == 0 and low == 0
+    assert high == pytest.approx(100 * 1.96 ** 2 / (6400 + 1.96 ** 2), rel=1e-6)
+
+
+@pytest.mark.parametrize("events, trials", [([1, 2], [1, 1]), ([1], [2]), ([0, -1], [2, 2]), ([1, 1], [0, 2]), ([1, 1, 1], [2, 2])])
+def test_share_interval_refuses_bad_counts(events, trials):
+    with pytest.raises(keystats.BenchError):
+        keystats.share_interval(events, trials)
+
+
+def test_flip_counts_leave_out_cells_with_nothing_to_compare():
+    golden = [read([1] * 16)]
+    reads = [read([0] * 2 + [1] * 14, undecided=[3]), read([1] * 16, undecided=[3])]
+    flips, compared = keystats.flip_counts(golden, reads)
+    assert len(flips) == 15 and compared.sum() == 30 and flips.sum() == 2
+    assert keystats.flip_rate(golden, reads) == pytest.approx(100 * 2 / 30)
+
+
+def test_die_threshold_weights_the_dac_states_by_their_share():
+    # balances 0.5 mV, +15.5 mV and -13.5 mV: the DAC's two states leave 1 mV over
+    assert keystats.threshold(0.5e-3, 15.5e-3, -13.5e-3, 0.4, 0.0, 0.0) == pytest.approx(0.5e-3)
+    assert keystats.threshold(0.5e-3, 15.5e-3, -13.5e-3, 0.4, 0.25, 0.25) == pytest.approx(0.5e-3 + 0.4 * 0.25 * 1e-3)
+    assert keystats.threshold(0.0, 15e-3, -14e-3, 0.4, 0.5, 0.0) == pytest.approx(0.4 * 0.5 * 15e-3)
+    assert keystats.threshold(0.0, 15e-3, -14e-3, 0.4, 0.0, 0.5) == pytest.approx(-0.4 * 0.5 * 14e-3)
+
+
+def test_offset_circuit_is_the_offset_bench_before_its_control():
+    title, circuit = keystats.offset_circuit(set())
+    assert "offset" in title.lower()
+    bench = (ROOT / "benches" / "offset.inc").read_text()
+    for line in ("xgm vdd 0 ib_gm vcmg vp_in vn vgp vgn gmcm gmcm gm", "xdac vdd 0 ib_dac dacp dacn qup qdn win dac",
+                 "eservo vp_in vp_stim y1n y1p 0", "vwin win_src 0 dc {vdd}", ".option klu"):
+        assert line in bench and line in circuit
+    assert ".control" not in circuit.lower()
+    assert "xclocks" not in circuit and "cp1 p1" not in circuit and "vclk" not in circuit
+    assert circuit.index("xcol ") < circuit.index("xgm ") < circuit.index("xdac ")
+
+
+def test_offset_circuit_needs_its_clock_after_the_dac(monkeypatch, tmp_path):
+    moved = tmp_path / "benches"
+    moved.mkdir()
+    (tmp_path / "circuits").symlink_to(ROOT / "circuits")
+    for path in (ROOT / "benches").glob("*.inc"):
+        (moved / path.name).write_text(path.read_text())
+    (moved / "offset.sp").write_text((ROOT / "benches" / "offset.sp").read_text())
+    text = (moved / "offset.inc").read_text()
+    clock = text[text.index("* clock generator"):text.index("* KLU")]
+    (moved / "offset.inc").write_text(text.replace(clock, "").replace("* host bias", clock + "* host bias", 1))
+    monkeypatch.setattr(keystats, "ROOT", tmp_path)
+    with pytest.raises(keystats.BenchError):
+        keystats.offset_circuit(set())

@@ -142,23 +142,30 @@ def key_statistics(spec):
     runs = sorted((spec / "keystats").glob("tt*"))
     if not runs:
         raise PlotError(f"no keystats runs in {spec}")
-    labels, values = [], {"ber_pct": [], "flips_pct": [], "undecided_pct": []}
+    names = ("ber_pct", "flips_pct", "flips_low_pct", "flips_high_pct", "undecided_pct", "undecided_low_pct", "undecided_high_pct")
+    labels, values = [], {name: [] for name in names}
     for folder in runs:
         found = printed(folder / "command.log")
         match = re.search(r"temp_(-?\d+)_vdd_([\d.]+)", folder.name)
         labels.append(f"{match.group(2)} V\n{match.group(1)} C" if match else "1.8 V\n27 C")
-        for name in values:
+        for name in names:
             values[name].append(found[name])
     fig, axes = figure(5.6, 3.2)
     width = 0.27
-    for index, (name, label) in enumerate((("ber_pct", "bit errors"), ("flips_pct", "flips"), ("undecided_pct", "undecided"))):
+    bars = (("ber_pct", "bit errors, 320 cells"), ("flips_pct", "flips, 6,400 cells"), ("undecided_pct", "undecided, 6,400 cells"))
+    for index, (name, label) in enumerate(bars):
         positions = [position + (index - 1) * width for position in range(len(labels))]
-        axes.bar(positions, values[name], width, label=label)
-        for position, value in zip(positions, values[name]):
+        heights = values[name]
+        errors = None
+        if f"{name[:-4]}_low_pct" in values:
+            low, high = values[f"{name[:-4]}_low_pct"], values[f"{name[:-4]}_high_pct"]
+            errors = [[height - bottom for height, bottom in zip(heights, low)], [top - height for height, top in zip(heights, high)]]
+        axes.bar(positions, heights, width, label=label, yerr=errors, capsize=2, error_kw={"linewidth": 0.8})
+        for position, value in zip(positions, heights):
             axes.text(position, value, f"{value:.2g}", ha="center", va="bottom", fontsize=6)
     axes.set_xticks(range(len(labels)))
     axes.set_xticklabels(labels, fontsize=7)
-    axes.set_ylabel("% of reads (model)")
+    axes.set_ylabel("% of reads (model), 95 % intervals")
     axes.legend(fontsize=7)
     save(fig, "key_statistics.png")
 

@@ -1,4 +1,4 @@
-Offset bench with a planted 1 uA excess in the DAC's +1 current on nominal devices
+Deliberate planted case: the offset bench with a 1 uA excess in the DAC's +1 current, nominal devices
 
 .param planted=0
 .param planted_dac=1u

@@ -47,7 +47,7 @@ on the extracted core at the same corner.
 | Input-referred noise of Gm and int1, 1 Hz to 1 MHz (.noise estimate) | at most 25 uV | 16.91 uV | ff | extracted core |
 | The same, on the schematics of the Gm cell and int1 (`make noise-schematic`) | at most 25 uV | 16.87 uV | ff | schematic |
 | Offset sigma of Gm, int1 and DAC, 30 samples | at most 0.4 mV | 0.361 mV | tt | extracted core |
-| The same over 300 samples (`make mismatch`, [doc/crossings.rst](doc/crossings.rst), before the mirrored layouts and the merged extraction) | at most 0.4 mV | 0.298 mV | tt | extracted core |
+| The same over 300 samples (`make mismatch`, [doc/crossings.rst](doc/crossings.rst)), with its 95 % interval | at most 0.4 mV | 0.299 mV (0.277 to 0.325 mV) | tt | extracted core |
 | Phase margin, bridge drive, Gm cell as load | at least 45 deg | 59.8 deg | ss | extracted core |
 | Phase margin, int1 differential (phi1, phi2, reset) | at least 55 deg | 81.8 deg | ff | extracted core |
 | Phase margin, int1 differential, int1 configuration alone | at least 55 deg | 81.8 deg | ff | extracted core |
@@ -106,7 +106,7 @@ and each must make its row fail.
 | Patch | Slip | Caught by |
 |---|---|---|
 | gm_inputs_crossed | the Gm inputs swapped at the column | loop_polarity (keyread) |
-| dac_down_source_crossed | the DAC's -1 source switch wired to vgp, which moves the offset that the model takes to about -3.1 mV (ones fall to about 4.5 %) | key_balance, the model's share of ones (keyread) |
+| dac_down_source_crossed | the DAC's -1 source switch wired to vgp, which moves each die's offset in the key statistics by about -0.45 mV (ones fall to 37.0 % in a keystats run at tt with the patch, against the bound of 39.4 %) | key_balance, the model's share of ones (keyread) |
 | threshold_off_by_one | the logic's threshold at 383 | logic_failures (keyread) |
 | gm_layout_unit_crossed | one input unit of the Gm pair drawn on the wrong side | LVS (gm) |
 | int1_layout_pair_drain_crossed | a drain of int1's pair wired to the other side | LVS (int1) |
@@ -167,6 +167,8 @@ and signoff does not judge.
 | `make mismatch` | outside CI: the offset bench over 300 mismatch samples at tt ([doc/crossings.rst](doc/crossings.rst)) |
 | `make noise-schematic` | outside CI: the noise row on the schematics of the Gm cell and int1 |
 | `make model-range` | outside CI: the model against the transistors at +-0.1 mV and +-8 mV, beyond full scale, at tt ([doc/model.rst](doc/model.rst)) |
+| `make keystats-splits` | outside CI: the key statistics at the four crossings with the bridge's spread shared equally, in via alone and mostly in li1, on the same dies ([doc/model.rst](doc/model.rst)) |
+| `make die-offsets` | outside CI: each die's offset in the key statistics against the offset bench's mismatch sample of the same seed, at tt and the four crossings (benches/die_agreement.py, [doc/model.rst](doc/model.rst)) |
 | `signoff sim signoff/keyread.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 The test command is `make test`.
