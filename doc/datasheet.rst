@@ -19,9 +19,9 @@ holds both integrators in reset for eight cycles while the bridge and the common
 settle, and then counts quantizer outputs from the release until the flag. The number of cycles
 is about ``sqrt(768 VFS / |vin|)``, with VFS = 6.0 mV at tt: 136 cycles at 0.25 mV, 96 at 0.5 mV and
 48 at 2 mV. The smallest input that decides within 511 cycles is about 18 uV. A whole readout
-takes at most 16 x (8 + 511) cycles, 415 us at 20 MHz, and about 16 x (8 + 77) cycles (68 us) for
-cells drawn at 2 mV sigma (the mean of the 64,000 conversions of the keystats bench at tt in the
-CI run, model). done then rises and key and
+takes at most 16 x (8 + 511) cycles, 415 us at 20 MHz, and about 16 x (8 + 79) cycles (70 us) for
+cells drawn at 2 mV sigma (the mean of the 64,000 conversions of the keystats bench's 6,400 cells
+at tt in the CI run, model). done then rises and key and
 undecided hold the result until the next accepted start.
 
 Ports
@@ -138,7 +138,7 @@ parentheses.
      - extracted core
    * - Input-referred offset sigma of Gm cell, first integrator and DAC (mismatch run)
      - at most 0.4 mV
-     - 0.3606 mV
+     - 0.3597 mV
      - tt (30 samples)
      - extracted core
    * - Phase margin of the bridge drive's regulator loop
@@ -188,12 +188,12 @@ parentheses.
      - model
    * - Bit flips against a golden read at 1.8 V and 27 C (model) (stretch)
      - at most 3 %
-     - 0.6369 (0.3143 to 0.6369) %
+     - 0.3543 (0.003167 to 0.3543) %
      - 1.98 V, -40 C
      - model
    * - Cells left undecided after 511 cycles (model) (stretch)
      - at most 1 %
-     - 1.381 %, missed
+     - 0.7781 %
      - tt
      - model
    * - Failed checks of the self-checking logic bench
@@ -243,9 +243,24 @@ parentheses.
      - extracted core
    * - Share of ones over 320 cells and 200 reads each (model, offsets from the circuit)
      - at least 39.4, at most 59.4 %
-     - 50.33 %
+     - 45.23 %
      - tt
      - model
+   * - Sigma of the key statistics' 20 die offsets, the offset bench's mismatch samples 1 to 20
+     - at least 0.205, at most 0.393 mV
+     - 0.3565 mV
+     - tt
+     - extracted core
+   * - Largest difference between the closed form of the bridge and the 320 simulated cells
+     - at most 1 uV
+     - 0.005022 uV
+     - tt
+     - schematic
+   * - The same over supply and temperature
+     - at most 1 uV
+     - 0.2393 (0.00499 to 0.2393) uV
+     - 1.98 V, 85 C
+     - schematic
    * - Correct bit of cell 1 at -2 mV, converted after cell 0 at +8 mV (transistors)
      - at least 1
      - 1
@@ -273,12 +288,12 @@ parentheses.
      - extracted core
    * - Offset bench against a planted 1.00 mV input offset, nominal devices
      - at most 0.05 mV
-     - 0.001195 mV
+     - 0.0003346 mV
      - tt
      - extracted core
    * - Offset bench against a planted 1 uA excess on the DAC's +1 sink, nominal devices
      - at most 0.05 mV
-     - 0.002256 mV
+     - 0.00143 mV
      - tt
      - extracted core
    * - Drop across the selected bridge cell, 0.40 V within 15 %
@@ -363,8 +378,8 @@ parentheses.
      - schematic
 
 Outside CI, ``make noise-schematic`` gives 16.87 uV at ff for the noise row on the schematics of
-the Gm cell and int1, and ``make mismatch`` gives an offset sigma of 0.298 mV over 300 samples at
-tt (extracted core). The stretch row on the chain noise against the budget's 6 uV is missed, with
+the Gm cell and int1, and ``make mismatch`` gives an offset sigma of 0.299 mV over 300 samples at
+tt, with a 95 % interval of 0.277 to 0.325 mV (extracted core). The stretch row on the chain noise against the budget's 6 uV is missed, with
 7.28 uV at ss. Two of the project's rows miss at the crossings of the specification's ranges,
 outside CI (make crossings, crossings.rst): the Gm transconductance gives 0.356 mS at ff, 85 C
 and 1.62 V with high resistors (0.375 to 0.625 mS asked), and int2 settles to 0.46 % there (0.1 %
@@ -435,9 +450,9 @@ run). Cs/Ci and Cff/Ci are 0.5 at every corner.
      - 40.7
      - mV
    * - systematic offset
-     - -1.2
-     - -2.1
-     - 0.6
+     - -0.3
+     - -0.6
+     - 0.2
      - uV
    * - model cycles at +0.5 and -0.5 mV
      - 96, 96
@@ -453,18 +468,23 @@ run). Cs/Ci and Cff/Ci are 0.5 at every corner.
 Key statistics
 --------------
 
-The keystats bench (model) reads 20 dies of 16 cells, 200 times each. Each cell is drawn as the
+The keystats bench (model) draws 20 dies of 20 columns of 16 cells. Each cell is drawn as the
 li1, mcon and via deviations of its four chains, a third of a chain's variance in each element
-and 2 mV sigma of difference in all, and its difference is simulated with the kit's resistor
-models at the bench's supply and temperature. Each die's readout offset is a mismatch sample of
-its own simulated at the same condition. The figures of this section come from the keystats runs
-of the CI run. At 1.8 V and 27 C the 320 differences have a sigma of 1.93 mV and 49.4 % of them
-are positive, the 20 offsets have a mean of +98 uV and a sigma of 0.20 mV, and the input noise is
-16.1 nV/rtHz white with a flicker corner of 4.25 kHz.
+and 2 mV sigma of difference in all. The first column of each die, 320 cells, is simulated with
+the kit's resistor models at the bench's supply and temperature and read 200 times for the bit
+error rate, the share of ones and the Hamming distance. Every cell, 6,400 in all, comes from a
+closed form of the bridge whose element resistances and drive current are simulated at the same
+condition (within 0.24 uV of the simulated cells), and is read 10 times for the flips and the
+undecided share, which are given with their 95 % intervals. Each die's readout offset is the
+offset bench's mismatch sample of the same seed, simulated at the same condition. The figures of
+this section come from the keystats runs of the CI run. At 1.8 V and 27 C the 6,400 differences
+have a sigma of 1.99 mV and 50.7 % of them are positive (49.4 % of the 320), the 20 offsets have a
+mean of -109 uV and a sigma of 0.357 mV, and the input noise is 16.1 nV/rtHz white with a flicker
+corner of 4.25 kHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 12 12 12 16 16
+   :widths: 16 10 20 20 10 12 12
 
    * - Condition
      - bit errors
@@ -475,67 +495,64 @@ are positive, the 20 offsets have a mean of +98 uV and a sigma of 0.20 mV, and t
      - VFS
    * - 1.8 V, 27 C
      - 0 %
-     - 0 %
-     - 1.38 %
-     - 50.3 %
+     - 0 % (0 to 0.061)
+     - 0.78 % (0.60 to 1.01)
+     - 45.2 %
      -
      - 6.00 mV
    * - 1.62 V, -40 C
      - 0 %
-     - 0.63 %
-     - 0.77 %
-     - 50.6 %
-     - 0.94 %
+     - 0.34 % (0.23 to 0.51)
+     - 0.54 % (0.39 to 0.73)
+     - 43.9 %
+     - 0.66 %
      - 4.84 mV
    * - 1.98 V, -40 C
      - 0 %
-     - 0.64 %
-     - 0.63 %
-     - 50.6 %
-     - 0.94 %
+     - 0.35 % (0.24 to 0.53)
+     - 0.62 % (0.46 to 0.83)
+     - 44.0 %
+     - 0.66 %
      - 5.14 mV
    * - 1.62 V, 85 C
      - 0 %
-     - 0.31 %
-     - 0.77 %
-     - 50.2 %
-     - 0.63 %
+     - 0.030 % (0.009 to 0.099)
+     - 0.91 % (0.72 to 1.16)
+     - 45.0 %
+     - 0.42 %
      - 6.32 mV
    * - 1.98 V, 85 C
      - 0 %
-     - 0.32 %
-     - 0.86 %
-     - 50.2 %
-     - 0.63 %
+     - 0.003 % (0.001 to 0.012)
+     - 0.99 % (0.78 to 1.25)
+     - 45.5 %
+     - 0.42 %
      - 6.66 mV
 
-The share of ones follows the draw of cells, plus about a point for the dies' mean offset of
-+0.10 mV. The mean Hamming distance between the first keys of two dies is 8.14 bits of 16 at tt
-(190 pairs), against 8 for independent bits. The undecided reads at 1.8 V and 27 C miss the
-stretch row's 1 %, since this draw puts a few more sums of cell and offset within 18 uV of zero
-than the 0.7 % that the budget expects.
+At 1.8 V and 27 C the flips are the later reads of a cell against its own first read, so they
+come from noise alone. The share of ones sits about four points below the 49.4 % of positive
+cells among the 320, for the dies' mean offset of -109 uV (about two points) and the cells close
+to zero that stay undecided. The mean Hamming distance between the first keys of two dies is 8.05
+bits of 16 at tt (190 pairs), against 8 for independent bits. About 0.7 % of the cells at 2 mV
+sigma lie within the 18 uV that a 511-cycle conversion needs, so the undecided share sits near the
+stretch row's 1 % by construction, and its interval at 1.62 V, 85 C and at 1.98 V, 85 C reaches
+past 1 %.
 
 A bit is the sign of its cell's difference plus its die's offset, so it flips when that sum
 crosses zero between 1.8 V, 27 C and another condition, or when the noise decides a cell close to
 zero differently. Three things move the sum:
 
-* the bridge itself. li1 drifts by 6.0e-4/K and mcon and via by about 1.07e-3/K, so apart from a
-  common scale the cells' differences move by 44 uV rms from 27 C to -40 C and by 23 uV rms to
-  85 C. Three cells (0.94 %) change sign on their own at -40 C and two (0.63 %) at 85 C.
-* the common scale, 0.973 at 1.62 V and -40 C to 1.023 at 1.98 V and 85 C, which follows the drop
-  across the cell while the offset does not scale with it.
-* the readout offset, which moves by 21 uV at most between 1.8 V, 27 C and the corners of the
-  range (the die logs of the same runs).
+* the bridge itself. li1 drifts by 6.0e-4/K and mcon and via by about 1.07e-3/K, so 0.66 % of the
+  cells change sign on their own at -40 C and 0.42 % at 85 C.
+* the common scale, which follows the drop across the cell while the offset does not scale with
+  it.
+* the readout offset, which moves by 28 uV at most between 1.8 V, 27 C and the corners of the
+  range (the dies' offsets printed by the same runs, largest at 1.98 V and -40 C).
 
-A flip needs a sum of cell and offset within a few tens of uV of zero at 1.8 V and 27 C, which the
-drift then carries across, so the flips come from one or two such cells of the 320 at each
-condition. An earlier keystats run with other die offsets (before the merged extraction) found
-0.18 % at 1.62 V and -40 C from a single cell and none elsewhere, and none of the cells that change
-sign on their own flipped there either, because its die's offset kept the sum on one side. With
-one deviation for a whole chain, as before, no cell could change sign and the flips were 0 % at
-every condition. How the flips depend on the split of a
-chain's spread among li1, mcon and via is given in the model description (Loop model, key
-statistics and error budget, section Spread among li1, mcon and via).
+The flips are largest at -40 C, where the elements drift furthest apart, and stay two orders of
+magnitude below the stretch row's 3 %. How they depend on the split of a chain's spread among
+li1, mcon and via is given in the model description (Loop model, key statistics and error budget,
+section Spread among li1, mcon and via), from one run of the three splits on the same dies.
 
 Logic
 -----
@@ -566,7 +583,8 @@ Offset of the 300 mismatch samples of ``make mismatch`` (extracted core).
 
 .. image:: plots/offset_histogram.png
 
-Bit errors, flips and undecided reads over supply and temperature (model, CI run).
+Bit errors (320 cells), flips and undecided reads (6,400 cells, with 95 % intervals) over supply
+and temperature (model, CI run).
 
 .. image:: plots/key_statistics.png
 

@@ -7,8 +7,9 @@ failing case, how serious it is, the fix now in the design, and the test or run 
 A second reading of the plan and the specification added the cases S1 and S2. A review of the
 first whole circuit, with three blocks run at the crossings and a typical conversion's waveforms,
 added R16 to R24. A review of the drawn core, the model and the key statistics, with a clean
-clone's CI run and the extracted capacitance of every differential net, added R25 to R31. A review of the CPU cuts, the merged extraction and the bridge's drift added R32 to R36. The
-figures in the fixes of R16 to R31 come from the clean-clone CI run that the README cites,
+clone's CI run and the extracted capacitance of every differential net, added R25 to R31. A
+review of the CPU cuts, the merged extraction and the bridge's drift added R32 to R36. The
+figures in the fixes of R16 to R36 come from the clean-clone CI run that the README cites,
 unless a row names another run.
 
 .. list-table::
@@ -245,8 +246,10 @@ unless a row names another run.
      - minor
      - With the new draw 158 of the 320 cells (49.4 %) are positive. A readout offset common to
        every die moves the share by about 19 points a millivolt, so the bounds are 39.4 to 59.4 %,
-       which about 0.5 mV reaches while the dies' own offsets and the noise move it by 2 points.
-       The planted DAC fault takes the share to about 4.5 %.
+       which about 0.5 mV reaches while the dies' own offsets and the noise move it by 4 points
+       (45.2 % of ones). The planted DAC fault takes the share to 37.0 % (a keystats run at tt
+       with the patch), less far than before because the DAC's states are now weighted by the
+       loop's share (R36).
      - key_balance at tt, and the planted DAC fault that it catches
    * - R28
      - gm_headroom read the common mode of vgp and vgn, while each side's cascodes see their own
@@ -304,7 +307,7 @@ unless a row names another run.
        the offset bench gave 0.357 mV and the old die deck 0.248 mV, with no seed agreeing, and the
        old deck's seeds 11 to 30 gave the 0.20 mV. The die deck is now the offset bench's circuit
        with the seeds of its samples 1 to 20, and each die agrees with its sample within
-       DIE_AGREE uV at 1.8 V, 27 C and at the four crossings of supply and temperature (``make
+       0.088 uV at 1.8 V, 27 C and at the four crossings of supply and temperature (``make
        die-offsets``, doc/model.rst).
      - die_offset_sigma at tt, which 0.20 mV fails, and the recorded ``make die-offsets`` run
    * - R34
@@ -323,7 +326,8 @@ unless a row names another run.
        undecided share read 20 columns of 16 cells a die, 6,400 cells 10 times each, with a 95 %
        interval that takes the cell as the sampled unit. The 6,080 cells beyond the first column
        come from a closed form of the bridge whose element resistances and drive current are
-       simulated at each condition, and it agrees with the 320 simulated cells within 0.01 uV.
+       simulated at each condition, and it agrees with the 320 simulated cells within 0.24 uV at
+       every condition of the bench (0.005 uV at tt).
      - undecided_cells and bit_flips with their intervals, closed_form_error at every condition
        of the bench, and tests/test_keystats.py
    * - R36

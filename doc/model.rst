@@ -15,8 +15,9 @@ k = Gm (T/2) / Cint the rise of y1 in half a cycle per volt of input, each risin
 
 1. finishes the last cycle, ``y1 = a y1 + k v`` and ``state2 = state2 + (Cs/Ci) sample``,
 2. decides ``q`` from ``y2 = state2 + (Cff/Ci) y1`` against the two thresholds,
-3. runs the first half of this cycle, ``y1 = a y1 + k v - q I_dac T_window / Cint``, and int2
-   samples this y1 at the falling edge.
+3. runs the first half of this cycle, ``y1 = a y1 + k v - q I_q T_window / Cint``, and int2
+   samples this y1 at the falling edge. I_q is I_dac at q = -1 and I_dac + I_excess at q = +1,
+   where I_excess is zero but in the planted DAC case.
 
 The leak a = exp(-k / A_dc) comes from int1's DC gain A_dc through the Gm cell (y1 over vin).
 After each step y1 is held within +-Y1max, int1's output limit, which the loop bench finds 20 mV
@@ -65,8 +66,12 @@ netlists as the other benches, before it runs the model.
      - the noise bench (benches/noise.sp) at 1 MHz and 10 Hz, bridge included, solved for
        S_w (1 + f_c / f); keystats bench only
    * - readout offset of each die
-     - a mismatch sample of the offset bench's circuit for each die (benches/offset_die.inc);
-       keystats bench only
+     - the offset bench's own mismatch sample of the same seed for each die (benches/offset.sp up
+       to its control block, less its clock generator); keystats bench only
+   * - share of cycles at +1 and at -1 at the threshold
+     - the noisy model on a zero-input column, 20 reads (``dac_share``); keystats bench only
+   * - difference of the +1 and -1 DAC currents (``idac_up_excess_a``)
+     - zero in every bench but the planted DAC case, which sets its planted 1 uA
 
 The transistors make no noise in a transient, so the model bench compares noiseless conversions
 and leaves the noise and the mismatch to the keystats bench, which uses them.
@@ -138,7 +143,8 @@ Each resistor is its element's resistance times its scale in bridge_cell over th
 the cell's current sets the drop from its top to its low node, and each midpoint divides that
 drop. The bench prints the largest difference between the closed form and the 320 simulated cells
 as ``closed_form_error_uv``, and the row closed_form_error holds it at 1 uV or less at every
-condition of the bench. It reads about 0.005 uV, the resolution of the printed differences.
+condition of the bench. It reads about 0.005 uV, the resolution of the printed differences, at
+every condition but 1.98 V and 85 C, where it reads 0.24 uV (``make die-offsets``).
 
 Each die's readout offset is the offset bench's own mismatch sample of the same seed (1 to 20),
 simulated at the bench's supply and temperature (see Die offsets below), so the spread of the 20
@@ -169,7 +175,7 @@ the flips, 64,000 conversions, with fresh noise each read. The bench prints
 A cell's reads are not independent (most of them go one way), so the intervals take the cell as
 the sampled unit. The share's variance comes from the spread of the cells' own counts, and the
 Wilson interval is taken on the count of reads that gives that variance. With 64 of 6,400 cells
-undecided in every read and none in the others, the 1 % share has an interval of 0.78 to 1.28 %.
+undecided in every read and none in the others, the 1 % share has an interval of 0.78 to 1.27 %.
 
 signoff runs the bench at tt, 1.8 V and 27 C for the bit error rate, the undecided cells and the
 share of ones, and at the four corners of 1.62 to 1.98 V and -40 to 85 C for the flips.

@@ -66,7 +66,7 @@ servo operating point that the offset bench uses to find its bracket, which land
 the bisection's balance. Only the clock generator and its loads are left out. They come after the
 DAC in the netlist, so every other device keeps its draw (the balances of a die agreed to the
 printed 1 nV with and without them), and they took 60 % of a die's run, 9.4 s against 3.6 s for
-the two conditions of a crossing. The row die_offset_sigma holds the 20 dies' sigma at tt within
+the two conditions of a crossing, each measured beside six other simulations. The row die_offset_sigma holds the 20 dies' sigma at tt within
 the 95 % range of a 20-sample sigma at the offset bench's 300-sample figure, so a die deck that
 draws another sample, or a narrower one, fails it.
 

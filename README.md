@@ -28,7 +28,7 @@ under [doc/failures](doc/failures).
 
 ## Results
 
-Every figure below comes from the last clean-clone run of `.ci/run` on 2026-12-21 (16:24), as it runs `signoff run` on signoff/keyread.toml, gm.toml and int1.toml
+Every figure below comes from the last clean-clone run of `.ci/run` on 2026-12-21 (21:28 to 22:27), as it runs `signoff run` on signoff/keyread.toml, gm.toml and int1.toml
 (build/signoff/NAME/spec/table.md of that run), except where a row names a make target that runs
 outside CI. The Gm cell and int1 are drawn, so every bench simulates their netlists extracted from
 the layout by `make extract` (wiring capacitance, no resistance, the fingers of each device merged), and every other block from its schematic with
@@ -46,7 +46,7 @@ on the extracted core at the same corner.
 | Supply current during a conversion, bridge drive included | at most 1.6 mA | 0.695 mA | tt | extracted core |
 | Input-referred noise of Gm and int1, 1 Hz to 1 MHz (.noise estimate) | at most 25 uV | 16.91 uV | ff | extracted core |
 | The same, on the schematics of the Gm cell and int1 (`make noise-schematic`) | at most 25 uV | 16.87 uV | ff | schematic |
-| Offset sigma of Gm, int1 and DAC, 30 samples | at most 0.4 mV | 0.361 mV | tt | extracted core |
+| Offset sigma of Gm, int1 and DAC, 30 samples | at most 0.4 mV | 0.360 mV | tt | extracted core |
 | The same over 300 samples (`make mismatch`, [doc/crossings.rst](doc/crossings.rst)), with its 95 % interval | at most 0.4 mV | 0.299 mV (0.277 to 0.325 mV) | tt | extracted core |
 | Phase margin, bridge drive, Gm cell as load | at least 45 deg | 59.8 deg | ss | extracted core |
 | Phase margin, int1 differential (phi1, phi2, reset) | at least 55 deg | 81.8 deg | ff | extracted core |
@@ -58,9 +58,9 @@ on the extracted core at the same corner.
 | Power-up settling after the supply ramp | at most 5 us | 0.90 us | ss | extracted core |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | logic bench |
 | Model against transistors, decision cycles at +-0.5 mV | at most 15 % | 1.12 % | ss (0 at tt and ff) | model and extracted core |
-| Bit error rate, 320 cells at 2 mV sigma, 200 reads each | at most 0.5 % | 0 % | tt | model |
-| Bit flips against a golden read at 1.8 V and 27 C (stretch), with the bridge's own drift | at most 3 % | 0.64 % | 1.98 V, -40 C (0.31 to 0.64 % over the four corners of the range) | model |
-| Undecided cells (stretch) | at most 1 % | **1.38 %, missed** | tt (0.63 to 0.86 % at the four corners of the range) | model |
+| Bit error rate, 320 cells at 2 mV sigma, 200 reads each | at most 0.5 % | 0 % | tt (0 % at the four corners of the range) | model |
+| Bit flips against a golden read at 1.8 V and 27 C (stretch), with the bridge's own drift, 6,400 cells, 10 reads each | at most 3 % | 0.35 % (95 % interval 0.24 to 0.53 %) | 1.98 V, -40 C (0.003 to 0.35 % over the four corners of the range) | model |
+| Undecided cells (stretch), 6,400 cells, 10 reads each | at most 1 % | 0.78 % (95 % interval 0.60 to 1.01 %) | tt (0.54 to 0.99 % at the four corners of the range) | model |
 | Routing, antenna and open-net violations after the stock flow | 0 | 0 | | gates (stock flow) |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 1.214 and 0.109 ns | slow, fast | gates (stock flow) |
 
@@ -69,12 +69,19 @@ logic runs as RTL in these benches, so its own current is not in the figure. The
 leaves out the bridge, as the row asks. With the selected cell's chains and switches the total is
 18.8 uV at ff (noise bench, `vn_total_uv`). As gates from the stock flow, the logic takes 191 uW
 at the typical corner and 20 MHz (flow bench), beside the readout's 1.25 mW. Every binding row of
-the specification is built and met. Two stretch rows miss and stand in
-[signoff/pending](signoff/pending) with their figures: undecided cells at tt, where 1.38 % of
-the reads of this draw of 320 cells stay undecided (0.63 to 0.86 % at the four corners of the
-range), and the bridge chain noise against its budget. So do the two rows of the project's own
-that the crossings miss ([doc/crossings.rst](doc/crossings.rst)). The bit flips now include the
-bridge's own drift with temperature ([doc/model.rst](doc/model.rst)).
+the specification is built and met. One stretch row of the project's own misses and stands in
+[signoff/pending](signoff/pending) with its figure, the bridge chain noise against its budget, and
+so do the two rows of the project's own that the crossings miss
+([doc/crossings.rst](doc/crossings.rst)). Both stretch rows of the specification are met.
+
+The key statistics carry each die's offset as the offset bench's own mismatch sample of the same
+seed, so the 20 dies have the offset row's spread (0.357 mV, samples 1 to 20). The bit error rate
+keeps the specification's 320 cells, while the flips and the undecided share read 6,400 cells, 20
+columns of 16 a die, with 95 % intervals that take the cell as the sampled unit. The flips
+include the bridge's own drift with temperature, with a third of each chain's spread in each of
+li1, mcon and via. The undecided share sits near the row's 1 % by construction, since about 0.7 %
+of the cells at 2 mV sigma lie within the 18 uV that a 511-cycle conversion needs
+([doc/model.rst](doc/model.rst)).
 
 The same run holds the project's own rows. The main ones:
 
@@ -89,10 +96,12 @@ The same run holds the project's own rows. The main ones:
 | Comparator decision to the DAC window's opening | at least 0 ns | 1.34 ns | ss | schematic |
 | Cell 1 at -2 mV after cell 0 at +8 mV, bit and cycles | 1, at most 70 | 1, 48 | tt | extracted core |
 | Sum of q over 12 cycles after release, times the sign of vin | at least 1 | 4 | tt, +-2 mV | extracted core |
-| Offset bench against a planted 1.00 mV, and a planted 1 uA DAC excess | errors at most 0.05 mV | 0.0012, 0.0023 mV | tt | extracted core |
+| Offset bench against a planted 1.00 mV, and against the whole loop in the model with a planted 1 uA DAC excess | errors at most 0.05 mV | 0.0003, 0.0014 mV | tt | extracted core |
 | Bridge chain and switch noise (stretch, against the budget's 6 and 7.3 uV) | | 7.28 and 6.94 uV | ss | extracted core |
 | Whole circuit at +0.5 mV and -0.5 mV in the model bench, bit | 1 | 1 | every corner | extracted core |
-| Share of ones over the 320 cells and 200 reads | 39.4 to 59.4 % | 50.3 % | tt | model |
+| Share of ones over the 320 cells and 200 reads | 39.4 to 59.4 % | 45.2 % | tt | model |
+| Sigma of the key statistics' 20 die offsets (the offset bench's samples 1 to 20) | 0.205 to 0.393 mV | 0.357 mV | tt | extracted core |
+| Closed form of the bridge against the 320 simulated cells, largest difference | at most 1 uV | 0.24 uV | 1.98 V, 85 C (0.005 uV at tt) | schematic |
 
 The gm and int1 configurations each say SIGNOFF PASS: zero DRC errors in KLayout's deck and
 Magic's full rules, an LVS match, and their row on the extracted layout. Their layouts are in
@@ -182,23 +191,29 @@ included.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| last CI run, four runs at a time, +0.25 mV and -0.25 mV | 4.80 and 4.69 s | 4.97 and 5.20 s | 4.69 and 4.70 s |
-| last CI run, +2 mV and -2 mV | 4.74 and 4.58 s | | |
-| +-0.25 mV and +-2 mV at tt, four at once beside other work (`signoff sim` of the decide bench at 14:45 the same day, same circuits) | 3.80 to 4.05 s | | |
+| last CI run, four runs at a time, +0.25 mV and -0.25 mV | 3.90 and 3.93 s | 4.15 and 4.30 s | 4.25 and 4.17 s |
+| last CI run, +2 mV and -2 mV | 4.34 and 4.15 s | | |
+| the CI run before it (2026-12-21, 15:22, same circuits), +-0.25 mV | 4.80 and 4.69 s | 4.97 and 5.20 s | 4.69 and 4.70 s |
 
 The same deck gave both sets of figures, so the spread is the machine's own speed, which moved a
 lot during the day (see the reference below).
 
 CI's CPU is held to at most 250 times what the CPU reference deck (`cpu-reference`, a 31-stage
 ring of kit inverters in ngspice) takes on the same idle machine, so that CI also finishes within
-two hours on a 2-core machine. The last clean-clone `.ci/run` (2026-12-21, 15:22 to 16:24) took 3,697 s of wall time on
-the 8-core machine and 14,898 s of CPU (user 14,726 s and sys 172 s, from /usr/bin/time), with
-the keyread spec check at 3,222 s and its planted faults at 263 s. Another simulation job shared
-the machine in its first quarter of an hour. `cpu-reference`, run on the idle machine right after
-CI, printed 75.4 s and then 60.1 s, so CI stood at 198 and 248 times the reference. The same
-command had printed 41.9 s on the idle machine at 12:46 that day, against which CI would stand at
-356 times. The machine's speed moved by that much within the day, so the ratio rests on the
-reference taken right after CI, and its margin to 250 is thin.
+two hours on a 2-core machine. The last clean-clone `.ci/run` (2026-12-21, 21:28 to 22:27) took
+3,499 s of wall time on the 8-core machine and 13,890 s of CPU (user 13,737 s and sys 154 s, from
+/usr/bin/time), with the keyread spec check at 2,857 s and its planted faults at 434 s. Nothing
+else ran on the machine meanwhile. `cpu-reference` printed 63.6 s on the idle machine right
+before CI, and 84.4 s and then 72.9 s right after it, so CI stood at 218, 165 and 191 times the
+reference. The machine's speed moves that much within a day (the same command printed 41.9 s
+at 12:46 the same day), so the ratio rests on the references taken beside the run.
+
+The key statistics' dies now run the offset bench's own circuit, less its clock generator, which
+comes after the DAC in the netlist and took 60 % of a die's run (doc/failures/keystats.rst). A
+die took about 3.2 s at one condition and 4.9 s at two in that CI run, beside three other
+simulations, about what the old die deck took. Each keystats run adds a model run of 64,000
+conversions for the 6,400 cells, and the planted DAC case adds about 19 s of loop and noise
+benches and model runs to its offset deck.
 
 Four changes brought the CPU down from about 580 times the reference:
 - KLU in place of the default sparse solver in the conversion deck, the offset bench, the key
