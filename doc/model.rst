@@ -397,7 +397,9 @@ keeps 3.1 points more of its resistance than via and 5.3 more than mcon, and a f
 a percent at 85 C. With the spread in via alone no cell changes sign, the sums of 0.09 to 0.20 %
 of the cells change sign through the offset's own drift, and no decided read flips in this run.
 Every figure stays two orders of magnitude below the stretch row's 3 %. The intervals are 95 %,
-with the cell as the sampled unit, over the 6,326 to 6,353 cells whose golden read decided. One
+with the cell as the sampled unit, over the 6,326 to 6,353 cells whose golden read decided. The
+equal split's flips are the same four figures that bit_flips gives in the clean-clone CI run
+of this revision, which the README and the datasheet cite. One
 interval's lower end printed as 5e-18 % in this run, which the bench now prints as 0.
 
 Error budget
