@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy
 
 from simulation import ROOT, BenchError, figures, inline, run_deck, subcircuits
-from loop_parameters import dac_share, measure, printed
+from loop_parameters import dac_share, measure, measure_noise, printed
 
 sys.path.insert(0, str(ROOT))
 from model.harness import CELLS, HarnessError, run  # noqa: E402
@@ -39,7 +39,6 @@ MISMATCH_SEED = 1
 NOISE_SEED = 101
 SHARE_SEED = 5
 GOLDEN = (1.8, 27.0)
-NOISE_FIGURES = ["density_1mhz_nv", "density_10hz_nv"]
 
 # Chain elements, as bridge_cell's deviation parameters (dl1 is chain 1's li1)
 CHAINS = 4
@@ -71,16 +70,6 @@ def header_variant(text, vdd=None, temp=None, mismatch_seed=None):
         if count != 1:
             raise BenchError(f"the header has {count} lines for {pattern}")
     return text
-
-
-def noise_parameters(density_1mhz_nv, density_10hz_nv):
-    """White density (V/rtHz) and flicker corner (Hz) of density^2 = white^2 (1 + corner/f)."""
-    high, low = (density_1mhz_nv * 1e-9) ** 2, (density_10hz_nv * 1e-9) ** 2
-    if not high > 0 or not low > high:
-        raise BenchError(f"the noise densities ({density_10hz_nv} nV at 10 Hz, {density_1mhz_nv} nV at 1 MHz) show no flicker slope")
-    flicker = (low - high) / (1 / 10 - 1 / 1e6)
-    white = high - flicker / 1e6
-    return math.sqrt(white), flicker / white
 
 
 def element_sigmas(split):
@@ -344,18 +333,17 @@ option noopiter
             zero, up, down = (found[f"balance{index}_{state}"] for state in range(3))
             # The loop's mean q is zero at its threshold, so +1 and -1 take one share, the mean of
             # the two counted ones. Their small difference would otherwise weight a whole DAC step.
-            share = (up_share + down_share) / 2
-            offsets[index].append(-threshold(zero, up, down, duty, share, share))
+            offsets[index].append(-threshold(zero, up, down, duty, (up_share + down_share) / 2))
     return offsets
 
 
-def threshold(zero, up, down, duty, up_share, down_share):
+def threshold(zero, up, down, duty, share):
     """Input at the loop's threshold from the balances with the DAC dumping, at +1 and at -1.
 
-    The DAC is on for the window's share of a cycle, in each state for the share of cycles that the
-    loop spends in it at the threshold.
+    The DAC is on for the window's share of a cycle, at +1 in the given share of the cycles at the
+    threshold and at -1 in as many.
     """
-    return zero + duty * (up_share * (up - zero) + down_share * (down - zero))
+    return zero + duty * share * ((up - zero) + (down - zero))
 
 
 def loop_and_noise(folder, header_text, netlist, tag):
@@ -363,9 +351,7 @@ def loop_and_noise(folder, header_text, netlist, tag):
     header = folder / f"header{tag}.spice"
     header.write_text(header_text)
     parameters, found = measure(folder, header, netlist, tag)
-    noise_body = inline(ROOT / "benches" / "noise.sp", subcircuits(netlist))
-    noise = figures(run_deck(noise_body, f"noise{tag}", folder, header, netlist), NOISE_FIGURES)
-    parameters["noise_white_v"], parameters["flicker_corner_hz"] = noise_parameters(noise["density_1mhz_nv"], noise["density_10hz_nv"])
+    parameters["noise_white_v"], parameters["flicker_corner_hz"] = measure_noise(folder, header, netlist, tag)
     # The dies carry the whole offset, systematic part included, so the model adds none of its own.
     parameters["offset_v"] = 0.0
     return parameters, found["duty"]
@@ -407,11 +393,6 @@ def undecided_counts(reads):
             numpy.array([len(bits) for bits in table.values()]))
 
 
-def undecided_share(reads):
-    events, trials = undecided_counts(reads)
-    return 100 * events.sum() / trials.sum()
-
-
 def ones_share(reads):
     bits = [bit for values in reads_by_cell(reads).values() for bit in values if bit is not None]
     if not bits:
@@ -437,12 +418,6 @@ def flip_counts(golden, reads, skip_first=False):
     if not sum(compared):
         raise BenchError("no read to compare with a golden read")
     return numpy.array(flips), numpy.array(compared)
-
-
-def flip_rate(golden, reads, skip_first=False):
-    """Decided reads that differ from the cell's golden read, in %, less cells whose golden read is undecided."""
-    flips, compared = flip_counts(golden, reads, skip_first)
-    return 100 * flips.sum() / compared.sum()
 
 
 def share_interval(events, trials, z=1.96):
@@ -544,7 +519,7 @@ def main():
     conditions = [(vdd, temp)] if at_golden else [(vdd, temp), GOLDEN]
     headers = [header_text] if at_golden else [header_text, header_variant(header_text, vdd=GOLDEN[0], temp=GOLDEN[1])]
     measured = [loop_and_noise(folder, text, netlist, tag) for text, tag in zip(headers, ("", "_golden"))]
-    shares = [dac_share(folder, parameters, SHARE_SEED) for parameters, _ in measured]
+    shares = [dac_share(folder, parameters, SHARE_SEED, name=f"dac_share{tag}") for (parameters, _), tag in zip(measured, ("", "_golden"))]
     offsets = die_offsets(folder, header_text, netlist, conditions, [duty for _, duty in measured], shares)
 
     parameters = measured[0][0]

@@ -1,5 +1,6 @@
 """The model's loop parameters at one corner, from the offset bench, the loop bench and int2's capacitors."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ from model.harness import CELLS, quantizer_counts, run  # noqa: E402
 PERIOD = 50e-9
 OFFSET_FIGURES = ["window_ns", "duty", "idac_ua", "gm_ms", "vfs_mv", "vos_mv"]
 LOOP_FIGURES = ["balance_uv", "vq_mv", "dc_gain", "ramp_v_per_us", "y1_limit_v"]
+NOISE_FIGURES = ["density_1mhz_nv", "density_10hz_nv"]
 # The loop bench's ramp is for 1 mV past the balance
 RAMP_INPUT = 1e-3
 # Reads of the zero-input column that gives the DAC's share, about 160,000 cycles
@@ -110,12 +112,29 @@ def printed(parameters):
     }
 
 
-def dac_share(folder, parameters, seed, vin=0.0):
+def noise_parameters(density_1mhz_nv, density_10hz_nv):
+    """White density (V/rtHz) and flicker corner (Hz) of density^2 = white^2 (1 + corner/f)."""
+    high, low = (density_1mhz_nv * 1e-9) ** 2, (density_10hz_nv * 1e-9) ** 2
+    if not high > 0 or not low > high:
+        raise BenchError(f"the noise densities ({density_10hz_nv} nV at 10 Hz, {density_1mhz_nv} nV at 1 MHz) show no flicker slope")
+    flicker = (low - high) / (1 / 10 - 1 / 1e6)
+    white = high - flicker / 1e6
+    return math.sqrt(white), flicker / white
+
+
+def measure_noise(folder, header, netlist, tag=""):
+    """White density and flicker corner of the model, from the noise bench at 1 MHz and 10 Hz."""
+    body = inline(ROOT / "benches" / "noise.sp", subcircuits(netlist))
+    noise = figures(run_deck(body, f"noise{tag}", folder, header, netlist), NOISE_FIGURES)
+    return noise_parameters(noise["density_1mhz_nv"], noise["density_10hz_nv"])
+
+
+def dac_share(folder, parameters, seed, vin=0.0, name="dac_share"):
     """Shares (up, down) of counted cycles at q = +1 and -1, from the noisy model on a column at vin (zero offset)."""
     if parameters["noise_white_v"] <= 0:
         raise BenchError("the DAC's share needs the input noise, and noise_white_v is not positive")
-    run(folder, "dac_share", {**parameters, "offset_v": 0.0}, [(0.0, [vin] * CELLS)], SHARE_READS, seed, noise=True)
-    counted, up, down = quantizer_counts(Path(folder) / "dac_share.log")
+    run(folder, name, {**parameters, "offset_v": 0.0}, [(0.0, [vin] * CELLS)], SHARE_READS, seed, noise=True)
+    counted, up, down = quantizer_counts(Path(folder) / f"{name}.log")
     if counted == 0:
         raise BenchError("the share run counted no cycle")
     return up / counted, down / counted

@@ -136,8 +136,9 @@ closed form of the bridge whose parts are simulated at the same condition:
 * the resistance of chain 1's li1, mcon and via in the nominal cell, from their drops and the
   cell's current,
 * the drive's current with the nominal cell and with every resistor 4 % longer. The drive holds
-  nearly a constant current (the current falls by 0.07 % for the 4 %), and the closed form takes it
-  as a straight line in the cell's resistance.
+  nearly a constant current (199.942 uA falls by 0.0017 uA, 0.0009 %, for the 4 % at tt in the CI
+  run's keystats bench), and the closed form takes it as a straight line in the cell's
+  resistance.
 
 Each resistor is its element's resistance times its scale in bridge_cell over the nominal scale,
 the cell's current sets the drop from its top to its low node, and each midpoint divides that

@@ -24,13 +24,6 @@ def parameters(**changes):
     return {**harness.read_parameters(TYPICAL), **changes}
 
 
-@pytest.fixture(scope="module")
-def binary():
-    if not harness.BINARY.is_file():
-        pytest.fail(f"{harness.BINARY} is not built (make model-harness)")
-    return harness.BINARY
-
-
 # Quantizer counts of a run's log
 
 def test_counts_of_a_known_log():
@@ -51,6 +44,20 @@ def test_share_of_a_known_log(monkeypatch, tmp_path):
     up, down = loop_parameters.dac_share(tmp_path, parameters(), 5)
     assert up == pytest.approx(22692 / 163520)
     assert down == pytest.approx(22722 / 163520)
+
+
+def test_named_share_runs_keep_their_own_logs(monkeypatch, tmp_path):
+    names = []
+
+    def copy_log(folder, name, *arguments, **options):
+        names.append(name)
+        (Path(folder) / f"{name}.log").write_text((CASES / "counts.log").read_text())
+
+    (tmp_path / "dac_share.log").write_text("counted_cycles = 10\nup_cycles = 1\ndown_cycles = 1\n")
+    monkeypatch.setattr(loop_parameters, "run", copy_log)
+    assert loop_parameters.dac_share(tmp_path, parameters(), 5, name="planted") == pytest.approx((22692 / 163520, 22722 / 163520))
+    assert names == ["planted"]
+    assert (tmp_path / "dac_share.log").read_text().startswith("counted_cycles = 10")
 
 
 def test_share_without_counted_cycles_fails(monkeypatch, tmp_path):

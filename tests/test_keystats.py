@@ -15,6 +15,7 @@ SPEC = importlib.util.spec_from_file_location("keystats", ROOT / "benches" / "ke
 keystats = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(keystats)
 
+import loop_parameters  # noqa: E402
 from model import harness  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "keystats"
@@ -42,13 +43,6 @@ def read(bits, die=0, undecided=()):
     return harness.Read(die, 0, key, skipped, [100] * 16)
 
 
-@pytest.fixture(scope="module")
-def binary():
-    if not harness.BINARY.is_file():
-        pytest.fail(f"{harness.BINARY} is not built (make model-harness)")
-    return harness.BINARY
-
-
 # Judges on reads with known answers
 
 def test_error_rate_judges_against_cell_plus_offset():
@@ -63,7 +57,8 @@ def test_error_rate_leaves_out_undecided_reads():
     cells = [[1e-3] * 16]
     reads = [read([0] + [1] * 15, undecided=[0])]
     assert keystats.error_rate(reads, cells, [0.0]) == 0
-    assert keystats.undecided_share(reads) == pytest.approx(100 / 16)
+    events, trials = keystats.undecided_counts(reads)
+    assert events.sum() == 1 and trials.sum() == 16
 
 
 def test_no_decided_read_fails():
@@ -74,9 +69,9 @@ def test_no_decided_read_fails():
 def test_flips_against_the_golden_read_in_both_orders():
     golden = [read([1] * 16)]
     other = [read([0] * 4 + [1] * 12)]
-    assert keystats.flip_rate(golden, other) == pytest.approx(25)
-    assert keystats.flip_rate(other, golden) == pytest.approx(25)
-    assert keystats.flip_rate(golden + other, golden + other, skip_first=True) == pytest.approx(25)
+    for first, second, skip in ((golden, other, False), (other, golden, False), (golden + other, golden + other, True)):
+        flips, compared = keystats.flip_counts(first, second, skip_first=skip)
+        assert flips.sum() == 4 and compared.sum() == 16
 
 
 def test_hamming_distance_and_ones():
@@ -87,11 +82,11 @@ def test_hamming_distance_and_ones():
 
 
 def test_noise_parameters_known_answer():
-    white, corner = keystats.noise_parameters(16.0 * (1 + 4000 / 1e6) ** 0.5, 16.0 * (1 + 4000 / 10) ** 0.5)
+    white, corner = loop_parameters.noise_parameters(16.0 * (1 + 4000 / 1e6) ** 0.5, 16.0 * (1 + 4000 / 10) ** 0.5)
     assert white == pytest.approx(16e-9, rel=1e-6)
     assert corner == pytest.approx(4000, rel=1e-6)
     with pytest.raises(keystats.BenchError):
-        keystats.noise_parameters(16.0, 15.0)
+        loop_parameters.noise_parameters(16.0, 15.0)
 
 
 def test_header_variant_needs_its_lines():
@@ -355,15 +350,13 @@ def test_flip_counts_leave_out_cells_with_nothing_to_compare():
     reads = [read([0] * 2 + [1] * 14, undecided=[3]), read([1] * 16, undecided=[3])]
     flips, compared = keystats.flip_counts(golden, reads)
     assert len(flips) == 15 and compared.sum() == 30 and flips.sum() == 2
-    assert keystats.flip_rate(golden, reads) == pytest.approx(100 * 2 / 30)
 
 
 def test_die_threshold_weights_the_dac_states_by_their_share():
     # balances 0.5 mV, +15.5 mV and -13.5 mV: the DAC's two states leave 1 mV over
-    assert keystats.threshold(0.5e-3, 15.5e-3, -13.5e-3, 0.4, 0.0, 0.0) == pytest.approx(0.5e-3)
-    assert keystats.threshold(0.5e-3, 15.5e-3, -13.5e-3, 0.4, 0.25, 0.25) == pytest.approx(0.5e-3 + 0.4 * 0.25 * 1e-3)
-    assert keystats.threshold(0.0, 15e-3, -14e-3, 0.4, 0.5, 0.0) == pytest.approx(0.4 * 0.5 * 15e-3)
-    assert keystats.threshold(0.0, 15e-3, -14e-3, 0.4, 0.0, 0.5) == pytest.approx(-0.4 * 0.5 * 14e-3)
+    assert keystats.threshold(0.5e-3, 15.5e-3, -13.5e-3, 0.4, 0.0) == pytest.approx(0.5e-3)
+    assert keystats.threshold(0.5e-3, 15.5e-3, -13.5e-3, 0.4, 0.25) == pytest.approx(0.5e-3 + 0.4 * 0.25 * 1e-3)
+    assert keystats.threshold(0.5e-3, 13.5e-3, -15.5e-3, 0.4, 0.25) == pytest.approx(0.5e-3 - 0.4 * 0.25 * 3e-3)
 
 
 def test_offset_circuit_is_the_offset_bench_before_its_control():

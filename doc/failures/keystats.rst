@@ -66,7 +66,7 @@ servo operating point that the offset bench uses to find its bracket, which land
 the bisection's balance. Only the clock generator and its loads are left out. They come after the
 DAC in the netlist, so every other device keeps its draw (the balances of a die agreed to the
 printed 1 nV with and without them), and they took 60 % of a die's run, 9.4 s against 3.6 s for
-the two conditions of a crossing, each measured beside six other simulations. The row die_offset_sigma holds the 20 dies' sigma at tt within
+the two conditions of a crossing (the note on gmin stepping below names the runs). The row die_offset_sigma holds the 20 dies' sigma at tt within
 the 95 % range of a 20-sample sigma at the offset bench's 300-sample figure, so a die deck that
 draws another sample, or a narrower one, fails it.
 
@@ -76,14 +76,16 @@ One share for both DAC states
 The first dies with the loop's share took the counted shares of +1 and -1 as they came, 0.1386
 and 0.1388 at tt. Each multiplies a whole DAC step of about 14 mV at the input, so the difference
 of two counts of a noisy run put 1.1 uV into every die and every condition (the largest
-difference from the offset bench's samples was 1.17 uV). At the threshold the loop's mean q is
+difference from the offset bench's samples was 1.17 uV in the first ``make die-offsets`` run). At the threshold the loop's mean q is
 zero, so +1 and -1 take one share, the mean of the two counts, as in the offset bench.
 
 The states of a die without gmin stepping
 -----------------------------------------
 
-With the whole circuit the die deck takes 1.4 s an operating point, all of it gmin stepping. We
-tried a plain Newton start (it fails and steps gmin anyway, 13.6 s a die), node sets from a
+The times in this note and the one above come from die 0 of a keystats run at 1.62 V and 85 C on
+this revision, its deck and variants of it run by ngspice alone while other simulations shared the
+machine, so they compare with each other and not with CI's. With the whole circuit the die deck
+takes 1.4 s an operating point, all of it gmin stepping. We tried a plain Newton start (it fails and steps gmin anyway, 13.6 s a die), node sets from a
 nominal operating point (every operating point still stepped gmin, 15.0 s), a DC sweep of qup and
 qdn from the first state (every point stepped gmin, 20 s), the same sweep in 0.135 V steps (53 s),
 and fewer or larger gmin steps (gminsteps 1, 3, gminfactor 100 or 1000, no saving, and gminsteps 3

@@ -16,8 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from simulation import BenchError, figures, inline, run_deck, subcircuits  # noqa: E402
-from loop_parameters import OFFSET_FIGURES, dac_share, measure  # noqa: E402
-from keystats import NOISE_FIGURES, noise_parameters  # noqa: E402
+from loop_parameters import OFFSET_FIGURES, dac_share, measure, measure_noise  # noqa: E402
 from model.harness import CELLS, HarnessError, run  # noqa: E402
 
 DECK_FIGURES = OFFSET_FIGURES + ["dac_share", "planted_dac_ua", "vos_dac_mv"]
@@ -82,8 +81,7 @@ def main():
     # offset bench, since its window, DAC current and Gm leave the planted sink out, and the offset
     # that the sink moves is set to zero below.
     parameters, _ = measure(folder, header, netlist, offset=deck)
-    noise = figures(run_deck(inline(ROOT / "benches" / "noise.sp", defined), "noise", folder, header, netlist), NOISE_FIGURES)
-    parameters["noise_white_v"], parameters["flicker_corner_hz"] = noise_parameters(noise["density_1mhz_nv"], noise["density_10hz_nv"])
+    parameters["noise_white_v"], parameters["flicker_corner_hz"] = measure_noise(folder, header, netlist)
     parameters["offset_v"] = 0.0
     share_up, share_down = dac_share(folder, parameters, SHARE_SEED)
 
@@ -93,10 +91,8 @@ def main():
     planted_input = threshold(lambda inputs, step: ones_shares(folder, f"planted_{step}", planted, inputs, NOISE_SEED))
     expected = -1e3 * (planted_input - nominal_input)
 
-    # the planted loop's own share at its threshold, in a folder of its own to keep both runs
-    at_threshold = folder / "at_threshold"
-    at_threshold.mkdir(exist_ok=True)
-    planted_up, planted_down = dac_share(at_threshold, planted, SHARE_SEED, vin=planted_input)
+    # the planted loop's own share at its threshold
+    planted_up, planted_down = dac_share(folder, planted, SHARE_SEED, vin=planted_input, name="dac_share_planted")
 
     # The deck's DAC term is linear in its share, so it is taken at the planted loop's own share.
     # A DAC error as large as the plant raises the share from its zero-input value.
