@@ -215,6 +215,16 @@ simulations, about what the old die deck took. Each keystats run adds a model ru
 conversions for the 6,400 cells, and the planted DAC case adds about 19 s of loop and noise
 benches and model runs to its offset deck.
 
+A second clean-clone `.ci/run` on the final revision (2026-12-21, 22:58 to 00:17, after a
+refactor that moves no figure) also passed, with the same figures, but took 4,743 s of wall time
+and 20,293 s of CPU (user 20,079 s and sys 213 s). `cpu-reference` printed 53.1 s right before
+it and 47.8 s right after, which puts it at 382 and 425 times the reference, over the 250. The
+same decide deck took 5.0 to 5.5 s of CPU a cycle in it against 3.9 to 4.3 s in the first run,
+and four `cpu-reference` runs side by side right after it took 48.8 to 51.7 s each, so the
+machine ran the four parallel simulations of CI slower during that run than the reference shows
+when it runs after. The margin to 250 is therefore not shown for this revision, and it stands in
+[signoff/pending](signoff/pending) as `ci:cpu`.
+
 Four changes brought the CPU down from about 580 times the reference:
 - KLU in place of the default sparse solver in the conversion deck, the offset bench, the key
   statistics' die runs, int2_step, power_up and clockgen. A conversion gives the same time points
