@@ -16,10 +16,10 @@ rdcn y1n vgn 1g
 * int2 load in phi1
 rswp y1p csp 500
 rswn y1n csn 500
-ccsp csp 0 0.2p
-ccsn csn 0 0.2p
-cffp y1p 0 0.22p
-cffn y1n 0 0.22p
+ccsp csp 0 0.1p
+ccsn csn 0 0.1p
+cffp y1p 0 0.11p
+cffn y1n 0 0.11p
 
 vrst rsts 0 0
 rrst rsts rst 1k

@@ -23,11 +23,11 @@ rswp y1p csp 500
 rswn y1n csn 500
 ccsp csp 0 {cs}
 ccsn csn 0 {cs}
-cffp y1p 0 0.2p
-cffn y1n 0 0.2p
+cffp y1p 0 0.1p
+cffn y1n 0 0.1p
 cwp y1p 0 20f
 cwn y1n 0 20f
-.param cs=0.2p
+.param cs=0.1p
 
 * reset level through a source impedance
 vrst rsts 0 0
@@ -51,8 +51,8 @@ foreach state 0 1 2
     alter @ccsp[capacitance] = 1e-18
     alter @ccsn[capacitance] = 1e-18
   else
-    alter @ccsp[capacitance] = 0.2e-12
-    alter @ccsn[capacitance] = 0.2e-12
+    alter @ccsp[capacitance] = 0.1e-12
+    alter @ccsn[capacitance] = 0.1e-12
   end
   if $state = 2
     alter @vrst[dc] = $vsupply

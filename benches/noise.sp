@@ -19,8 +19,8 @@ rdcp y1p vgp 1g noisy=0
 rdcn y1n vgn 1g noisy=0
 
 * int2 load in phi1
-cffp y1p 0 0.42p
-cffn y1n 0 0.42p
+cffp y1p 0 0.22p
+cffn y1n 0 0.22p
 
 * KLU breaks .noise
 .option sparse

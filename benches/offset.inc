@@ -30,8 +30,8 @@ xint vdd 0 ib_int1 vcm vgp vgn y1p y1n y1p y1n rst int1
 vrst rst 0 0
 
 * int2 load in phi1
-cffp y1p 0 0.42p
-cffn y1n 0 0.42p
+cffp y1p 0 0.22p
+cffn y1n 0 0.22p
 
 * DAC with its window held open and q set by the states below
 * The zero-volt sources measure what the DAC puts into vgp and vgn.

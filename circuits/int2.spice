@@ -16,31 +16,35 @@ mn1 y2p cmc vss vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 p
 mn2 y2n cmc vss vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * CMFB: two sensing pairs against vcm, 15 uA each, into a diode
+* Narrow sensing devices halve the loop gain, which the lighter capacitors would otherwise
+* push up to a phase margin near 48 degrees at tt.
 * The diode is 0.53 of a load rather than 0.5, because it runs at a higher drain voltage
 * than the loads; this centres y2 on vcm at tt.
 mtc1 tc1 bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 mtc2 tc2 bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-mc1 cmd y2p tc1 tc1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-mc2 cmc vcm tc1 tc1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-mc3 cmd y2n tc2 tc2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-mc4 cmc vcm tc2 tc2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+mc1 cmd y2p tc1 tc1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+mc2 cmc vcm tc1 tc1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+mc3 cmd y2n tc2 tc2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+mc4 cmc vcm tc2 tc2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 mcd cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
 * dummy diode, so that both halves of each sensing pair see the same drain voltage
 mcx cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
-* integrating capacitors, 2 x 0.2 pF units a side
-xcip1 vga y2p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcip2 vga y2p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcin1 vgb y2n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcin2 vgb y2n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* integrating capacitors, 2 x 0.1 pF units a side
+* Units of 7 x 7 um rather than 0.2 pF put the phi2 loop near 97 MHz at tt, which settles
+* Cs to 0.1 % at ff, 85 C and 1.62 V, where the OTA's gm is lowest.
+xcip1 vga y2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcip2 vga y2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcin1 vgb y2n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcin2 vgb y2n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * sampling capacitors, one unit a side
-xcsp slp srp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcsn sln srn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcsp slp srp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn sln srn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * feed-in capacitors, cross-coupled so that y1 > 0 raises y2 at once
-xcfp y1p vgb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcfn y1n vga sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcfp y1p vgb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcfn y1n vga sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * y1 sampling switches on phi1, lvt transmission gates sized at ss over 0.2 to 0.8 V
 * The PMOS sits in its own n-well on the y1 side. With the well at vdd its body effect left
