@@ -68,7 +68,8 @@ README cites, extracted core).
        steered together: +1 sinks from vgn and sources into vgp, -1 the reverse, and 0 sends
        both to one dump held near vcmg. The common-mode current is only their mismatch
    * - int2
-     - Single-stage OTA, Ci = 0.4 pF, Cs = Cff = 0.2 pF, low-threshold transmission gates on y1
+     - Single-stage OTA, Ci = 0.2 pF, Cs = Cff = 0.1 pF (7 x 7 um MIM units), low-threshold
+       transmission gates on y1
    * - strongarm, quantizer
      - PMOS-input StrongARM with a threshold pair, output inverters and a NAND latch
    * - qref

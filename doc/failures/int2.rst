@@ -85,6 +85,16 @@ crossings/crossings.toml at the six corners):
      - phi2 loop at 96.6 MHz at tt, common-mode margin 55.3 degrees at tt
 
 The halved capacitors mend the row in the block benches, and the steps through Cff and Cs fall by
-0.7 % as the strays weigh more. The change has not yet run in the whole-circuit benches, so it is
-not in the design, and the row stays in signoff/pending.
+0.7 % as the strays weigh more.
+
+Common-mode margin with the halved capacitors
+---------------------------------------------
+
+With the halved capacitors in the design and the CMFB's sensing devices kept at 4/0.5, the
+common-mode loop crossed at 123 MHz in phi1 at tt with 48.1 degrees of margin, against 60 before
+(int2_loop, schematic, tt, hot_fast and cold_slow through crossings/crossings.toml). The lighter
+outputs had doubled the loop's gain-bandwidth. Sensing devices of 2/0.5 halve the CMFB's gm and
+give 55.3 to 66.8 degrees over tt, ss, ff and the three crossings, with the differential margin
+at 87.8 degrees or more. int2_step on the same tree gave a settling error of 0.069 % at ff and
+0.026 % at hot_fast, where the 0.4 pF design missed with 0.463 %.
 
