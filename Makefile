@@ -93,9 +93,9 @@ flow:
 decide-typical: rtl
 	$(SIGNOFF) sim signoff/keyread.toml decide --corner tt --at vin=0.002,-0.002
 
-# Outside CI: every block's shortest bench at the crossings of the specification's ranges, and
-# the whole circuit at +-0.25 mV there
-CROSSINGS := cold_slow,hot_fast,hot_typical
+# Outside CI: every block's shortest bench and the whole circuit at +-0.25 mV, at the three locked
+# corners and at the crossings of the specification's ranges, in one run
+CROSSINGS := tt,ss,ff,cold_slow,hot_fast,hot_typical
 CROSSING_BENCHES := bridge_loop gm_alone gm_cmfb int1_loop noise offset dac clockgen comparator int2_step int2_loop power_up
 JOBS ?= 4
 
