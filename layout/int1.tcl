@@ -134,8 +134,8 @@ mos m2n [mx 10.9] $yA nfet_01v8 5 0.3 4
 
 # CMFB sensing pairs, one half a side, each in its own well on cmt
 # units: sa1 sa2 on the left, sb2 sb1 on the right
-mos sensep 4.7 $yA pfet_01v8_lvt 2 1 4 viagr 50
-mos sensen [mx 4.7] $yA pfet_01v8_lvt 2 1 4 viagl 50
+mos sensep 4.7 $yA pfet_01v8_lvt 0.5 1 4 viagr 50
+mos sensen [mx 4.7] $yA pfet_01v8_lvt 0.5 1 4 viagl 50
 
 # input pair in its well on tail, dummy A B B A dummy
 set yP 40.5
@@ -239,8 +239,8 @@ foreach side {-1 1} s2 {m2p m2n} c {sensep sensen} {
     sources $c
     gates $c [expr {min($outer, $outer - $side)}] [expr {max($outer, $outer - $side)}]
     gates $c [expr {min($inner, $inner + $side)}] [expr {max($inner, $inner + $side)}]
-    set ycx [expr {[get $c bottom] + 0.5}]
-    set ycy [expr {[get $c top] - 0.5}]
+    set ycx [expr {([get $c bottom] + [get $c top]) / 2.0}]
+    set ycy $ycx
     set kx [expr {$side < 0 ? 1 : 3}]
     set ky [expr {4 - $kx}]
     track $c $ycx $kx [expr {[col $c $kx] - 0.3}] [expr {[col $c $kx] + 0.3}]

@@ -69,3 +69,24 @@ trunks now leave 1.6 um out, clear of the drain vias of both tracks. The stacked
 metal-4 y1 line down to the sensing gate had only 0.16 um2 of metal 3 (0.24 um2 at least), and
 now has a 0.6 x 0.5 um pad. The metal-1 link between the second-stage ring and the NMOS row's ring
 began 0.1 um from a source column, and now starts on that column.
+
+Common-mode margin at cold_slow with int2's lighter load
+--------------------------------------------------------
+
+Once int2's capacitors were halved, the common-mode loop kept only 47.2 deg at cold_slow and
+53.6 deg at ff (int1_loop at the six corners of the crossings configuration, extracted). The
+loop crosses near 2 gm_s / (2 pi Cc), where gm_s is one sensing device and the 1:2 mirror
+doubles it. With the old 4/1 um sensing devices (32 uS at cold_slow) that put the crossover at
+23 MHz. The cmx diode (97 uS) drives the gates of five 8/2 devices, about 0.45 pF, so its pole
+sits near 35 MHz and took about 34 deg at the crossover. The outputs and the Miller split cost
+only a few degrees more. The mirror row is one common-centroid array of 8/2 units with the bias
+and fixed loads, so a shorter CMFB mirror would have meant splitting that row.
+
+We narrowed the sensing devices to 1/1 um instead. Each now gives about 18 uS, the crossover falls
+to 15 MHz at cold_slow, and the margin is 58.6 deg there and 64.5 deg or more at the other five
+corners, with the differential loop, noise, the 30-sample offset and power-up unchanged. A halfway
+width of 2/1 um (23 uS, the extracted netlist with only the width edited) gave 54.3 deg at
+cold_slow, too little room for changes in the bias. The smaller gm lets y1's common mode sit
+further from vcm, up to 18 mV above it at cold_slow (13 mV before). There the sensing tail gives
+10.8 uA while the CMFB loads want 5.0 uA from cmx, and the sensing pairs can only take up the
+difference with y1 off vcm.
