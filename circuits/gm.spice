@@ -56,8 +56,8 @@ xsn2 sn ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=
 xsn3 sn ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsn4 sn ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsn5 sn ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcsp sp cmg vss vss sky130_fd_pr__nfet_01v8 w=17 l=6 ad=4.93 as=4.93 pd=34.58 ps=34.58  $ 5.3 uA, slightly above the unit to cover the fixed sinks' lower vds
-xcsn sn cmg vss vss sky130_fd_pr__nfet_01v8 w=17 l=6 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xcsp sp cmg vss vss sky130_fd_pr__nfet_01v8 w=34 l=3 ad=9.86 as=9.86 pd=68.58 ps=68.58  $ 5.3 uA, 17/16 of the diode to cover the fixed sinks' lower vds
+xcsn sn cmg vss vss sky130_fd_pr__nfet_01v8 w=34 l=3 ad=9.86 as=9.86 pd=68.58 ps=68.58  $ same area as 17/6 for the offset, half its length for the loop
 * NMOS cascode gate
 xpcb ncas pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 5 uA
 xncb ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=6 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ weak diode puts the sinks' vds near 0.35 V
@@ -68,8 +68,8 @@ xsa1 cmx vgp cmt cmt sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.
 xsa2 cmc vcmg cmt cmt sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsb1 cmx vgn cmt cmt sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsb2 cmc vcmg cmt cmt sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdx cmx cmx vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdc cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirrors 1:1 into csp, csn
+xdx cmx cmx vss vss sky130_fd_pr__nfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ as xdc, so both sensing pairs see one drain level
+xdc cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1.45x the gm of 16/6 on the same gate, puts cmc's pole near 12 MHz at cold_slow
 * The CMFB diode (cmc) and the sink gates (cmg) are separate pins, joined in the parent.
 * The gm_cmfb bench breaks the common-mode loop between them, which also works on the
 * extracted netlist, where a via would be a plain wire.

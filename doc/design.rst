@@ -59,7 +59,7 @@ README cites, extracted core).
        times 25 kOhm of poly, with a replica of the chain mix (0.625 R) below it
    * - gm
      - Telescopic, 8 low-threshold PMOS units a side (4,000 um2), n-well at vdd, PMOS and NMOS
-       cascodes, two-pair CMFB. Drawn (layout/gm.tcl)
+       cascodes, two-pair CMFB with its mirror at L = 3. Drawn (layout/gm.tcl)
    * - int1
      - Two-stage Miller op-amp with a low-threshold pair, 1 pF of MIM on each side (two units),
        differential reset. Drawn (layout/int1.tcl)
@@ -150,8 +150,9 @@ as ABBAABBA over BAABBAAB, with a dummy at each row end, an n-tap guard ring at 
 between the rows. vp and vn run on two tracks of equal length between the rows, 1.2 um apart, and
 both end on the left edge of the cell, so the column can bring its two outputs in side by side on
 mirrored tracks. dp and dn leave on metal-3 lines of equal length. The NMOS sinks and the CMFB
-sinks are interleaved in one row with dummies inside a p-tap ring. cmg is brought down to the
-bottom edge 2 um from cmc.
+sinks are interleaved in one row with dummies inside a p-tap ring. The CMFB sinks (34/3) and their
+diode (32/3) are drawn as two fingers, which keeps the 7.4 um pitch of the 16/6 units. cmg is
+brought down to the bottom edge 2 um from cmc.
 
 int1 (103 x 57 um) is drawn as two halves mirrored about a vertical centre line. Each p-side
 part sits on the left and its n-side twin in the mirrored place on the right: the Miller

@@ -333,8 +333,12 @@ riser 16.5 -58.0
 for {set i 0} {$i < 14} {incr i} {
     set name [lindex $sinks $i]
     set x [expr {($i - 6.5) * 7.4}]
-    set w [expr {[string match xcs* $name] ? 17 : 16}]
-    device $name nfet_01v8 $w 6 1 $x $ye
+    # CMFB sinks at half length in two fingers, on the units' pitch
+    if {[string match xcs* $name]} {
+        device $name nfet_01v8 17 3 2 $x $ye
+    } else {
+        device $name nfet_01v8 16 6 1 $x $ye
+    }
     set strip [gate $name -1]
     contacts $name source -63.0
     switch -glob $name {
@@ -365,14 +369,19 @@ hbar m2 -14.5 8.2 -78.0 0.6
 riser 0 -78.0
 hbar m2 -21.9 22.3 -80.5 0.6
 riser 22 -80.5
-hbar m2 -29.3 5.3 -83.0 0.6
+hbar m2 -29.5 5.3 -83.0 0.6
 riser 5 -83.0
-hbar m2 6.7 23.0 -85.5 0.6
+hbar m2 6.7 29.5 -85.5 0.6
 riser 7 -85.5
 for {set i 0} {$i < 10} {incr i} {
     set name [lindex $bias $i]
     set x [expr {($i - 4.5) * 7.4}]
-    device $name nfet_01v8 16 6 1 $x $yf
+    # CMFB diodes drawn like the CMFB sinks
+    if {$name in {xdx xdc}} {
+        device $name nfet_01v8 16 3 2 $x $yf
+    } else {
+        device $name nfet_01v8 16 6 1 $x $yf
+    }
     set strip [gate $name 1]
     contacts $name source -75.5
     switch -glob $name {

@@ -78,3 +78,42 @@ The third bias mends the row in the block benches. It has not yet run in the who
 benches (decide, model and keystats, and the crossings' decisions), so it is not in the design,
 and the row stays in signoff/pending with the figure of the design as it is.
 
+Common-mode loop phase margin of 46 degrees at cold_slow
+--------------------------------------------------------
+
+The CMFB loop has its dominant pole at the outputs, where int1's Cint, int1's inputs and the DAC
+sit, and the next pole at cmc. With the diode at 16/6 and the two CMFB sinks at 17/6, cmc carried
+1.65 pF of gate for 85 uS of diode gm, a pole near 8 MHz. At cold_slow (ss, 1.62 V, -40 C, res and
+cap low) the bias is at its highest and Cint at its smallest, so the loop crossed at 6.4 MHz, and
+that pole alone took 38 degrees. gm_cmfb on the extracted layout gave 46.3 degrees there and 52.0 to
+57.6 at the other five corners. The sink nodes behind the NMOS cascodes (0.68 mS of cascode gm
+into about 0.2 pF) lie near 500 MHz, and the poles beyond cmc cost about 4 degrees together.
+
+We redrew the mirror at L = 3 with twice the width, xdc and xdx at 32/3 and xcsp and xcsn at 34/3,
+each as two fingers, so the CMFB sinks keep their 102 um2 and their threshold mismatch. The diode's
+gm rises to 124 uS on the same gate, which puts the cmc pole near 12 MHz. gm_cmfb, extracted, now
+gives 56.3 degrees at cold_slow (6.9 MHz) and 60.6 to 64.3 at tt, ss, ff, hot_fast and hot_typical.
+gm_alone's gm_ms and floor_margin_mv are unchanged to 0.1 mV. The common-mode error
+(vcm_out_v against vcmg_v) moves from -11.6 to -9.4 mV at cold_slow and from +9.2 to +10.0 mV at ff.
+
+The price is the CMFB sinks' higher gm/Id, 1.43 times, which raises their share of the offset and
+noise. The offset bench at tt over 30 samples, on the old wiring with the new sizes and so on the
+same draws, gave 0.359 mV against 0.360 mV (the samples moved by 0.031 mV rms). On the new layout
+it gives 0.377 mV, because the extraction lists the devices in another order and the same seeds
+land on other devices. Over 100 samples it gives 0.336 mV, against 0.332 mV for the 16/6 mirror
+(Key readout design, Extracted netlists). The noise row rises by 0.3 to 0.5 uV at every corner
+(19.98 uV at hot_fast).
+
+Two other changes were tried at cold_slow on the old extraction with edited sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - sensing devices halved to 8/1
+     - 49.4 degrees. The sensing pairs run near weak inversion, where gm follows the current
+       rather than the width, so the crossover fell only from 6.4 to 5.9 MHz
+   * - sensing tail doubled to 20 uA, sensing devices and both diodes doubled
+     - 56.0 degrees with the same loop gain, but 10 uA more from vdd and a wider
+       sensing well. The shorter mirror gives the same margin for no current
