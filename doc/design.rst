@@ -14,16 +14,15 @@ so a decision takes about ``sqrt(768 VFS / |vin|)`` cycles. At VFS = 6 mV that i
 
     VFS = I_dac * T_window / (Gm * T_clock)
 
-The DAC moves 6.7 uA between the two virtual grounds (a third of its 10 uA in the sink and a third
-in the source), the window is 21.0 ns at tt and the Gm cell gives 0.46 mS, which comes to 6.0 mV
-(offset and gm_alone benches in the CI run that the README cites).
+The DAC moves 6.8 uA between the two virtual grounds (a third of its 10.4 uA in the sink and a
+third in the source), the window is 21.0 ns at tt and the Gm cell gives 0.48 mS, which comes to
+6.0 mV (offset and gm_alone benches at tt).
 The offset bench measures VFS directly, from the input that balances the DAC steered to +1 and to
--1, times the window duty of a clockgen transient in the same run. Since the DAC current is a
-fixed share of ibias and the Gm pair runs near weak inversion, VFS follows the Gm's gm/Id and
-rises with temperature, from about 5.3 mV at ss, -40 C to 7.0 mV at ff, 85 C. A DAC current that
-tracks the Gm's transconductance would flatten that, but the decision cycles move only with the
-square root of VFS (7 % over that spread), and a replica or constant-gm bias would bring its own
-mismatch and noise, so we kept the fixed share.
+-1, times the window duty of a clockgen transient in the same run. The DAC current is a fixed
+share of ibias, while the Gm's tail comes from the bias block's PTAT core, which rises with
+temperature about as fast as the pair's gm/Id falls. VFS therefore holds within 6.0 to 6.6 mV over
+tt, ss, ff and the three crossings. With both currents a fixed share of ibias it followed the
+Gm's gm/Id, from 5.3 mV at ss, -40 C to 7.0 mV at ff, 85 C.
 
 Bias contract
 -------------
@@ -35,6 +34,23 @@ thresholds. Sheet and temperature then cancel, and the levels hold over the corn
 itself moves by about +-12 % with the sheet. Every bench models the host this way
 (benches/host.inc), and the block benches take their levels from the real bias block, qref, the
 bridge drive and the column (benches/front.inc), not from fixed sources.
+
+The Gm cell is the one block whose current does not follow ibias. Its input pair runs near weak
+inversion, so its gm/Id falls with absolute temperature, and on a fixed share of ibias the Gm fell
+to 0.356 mS at hot_fast against 0.610 mS at cold_slow, a wider spread than its range allows. The
+bias block therefore feeds ib_gm from a beta multiplier: one low-threshold PMOS unit against four,
+with the difference of their gate-source voltages, which goes as n UT, across 73 kOhm of n
+diffusion, so its current rises with temperature. A tenth of ibias always pulls on the core's PMOS gate. The loop
+then has no zero-current solution and needs no start-up branch, and about 40 % of ib_gm follows
+ibias, which tempers the core's rise to what the pair needs. The Gm now stays within 0.40 to
+0.55 mS over the six corners (gm_alone). We chose n diffusion over high_po for the core because
+its sheet moves less with the res corner, which keeps the Gm's current at ff, and with it the
+output floor of its NMOS cascodes, lower for the same gm at hot_fast. Note that the core can
+sustain itself without the seed, so a power-down must stop it with switches, core_gate to vdd and
+core_mirror to vss (core_source then follows vdd). Once they open and ibias is back, the seed
+restarts it from that state. The core's devices are kept small for a fast start, so its
+mismatch adds to the Gm's own: over the offset bench's 30 mismatch samples at tt the Gm's gm has
+a sigma of 4.2 % (2.3 % on a share of ibias), and VFS ranges from 5.3 to 6.5 mV.
 
 Blocks
 ------
@@ -50,7 +66,8 @@ README cites, extracted core).
    * - Block
      - Circuit
    * - bias
-     - Cascoded PMOS copies of the host's 10 uA, one for each block
+     - Cascoded PMOS copies of the host's 10 uA, one for each block, and a PTAT core seeded from
+       ibias for the Gm cell
    * - bridge_cell, column
      - Four chains of li1, mcon and via (about 2 kOhm each) with an NMOS bottom switch and two
        output switches on sel. Cells 1 to 15 carry a fixed 1 % pattern (column_pattern.py)
@@ -105,8 +122,11 @@ Where the design departs from its plan
   not be broken for a loop-gain run. Holding the bottom at 0.25 V and returning through the
   replica gives the same 0.40 V drop and 0.45 V common mode, and the bottom switch no longer
   subtracts from the drop.
-* Every block gets 10 uA from the bias block and makes its own mirrors and cascode gates, so no
-  cascode bias crosses between blocks.
+* Every block gets its own current of about 10 uA from the bias block and makes its own mirrors
+  and cascode gates, so no cascode bias crosses between blocks.
+* The plan had the bias block mirror ibias alone. The Gm cell now takes its current from a PTAT
+  core (see Bias contract), and the DAC's share is 4 % above the unit, which keeps VFS at 6.0 mV
+  at tt with the Gm's higher gm there.
 * The decide bench is a command, not a plain deck. ngspice hangs on an operating point with the
   Icarus model in the circuit, so the chain deviation comes from a separate drop deck at the same
   corner (see doc/failures/decide.rst).

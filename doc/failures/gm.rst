@@ -74,7 +74,11 @@ crossings (``signoff sim crossings/crossings.toml``):
        corners, but power-up grows from 0.91 to 3.2 us at ss and the Gm floor rises by 38 mV at ff,
        which leaves the gm_headroom row an estimated 35 mV
 
-The third bias mends the row in the block benches. It has not yet run in the whole-circuit
-benches (decide, model and keystats, and the crossings' decisions), so it is not in the design,
-and the row stays in signoff/pending with the figure of the design as it is.
+The third bias mends the row in the block benches, but its start-up and its floor were costly.
+The bias block now feeds the whole of ib_gm from a PTAT core seeded with a tenth of ibias, which
+needs no start-up branch, with n diffusion as its resistor. gm_alone gives 0.401 mS at hot_fast
+and 0.547 mS at cold_slow (0.480 at tt), the floor margin at ff falls from 123 to 96 mV, and
+power-up at ss grows from 0.90 to 1.15 us. The variants on the way are in the bias design
+failures. The core has not yet run in the whole-circuit benches (decide, model and keystats, and
+the crossings' decisions), so the row stays in signoff/pending until they have.
 
