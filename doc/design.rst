@@ -43,7 +43,7 @@ with the difference of their gate-source voltages, which goes as n UT, across 73
 diffusion, so its current rises with temperature. A tenth of ibias always pulls on the core's PMOS gate. The loop
 then has no zero-current solution and needs no start-up branch, and about 40 % of ib_gm follows
 ibias, which tempers the core's rise to what the pair needs. The Gm now stays within 0.40 to
-0.55 mS over the six corners (gm_alone). We chose n diffusion over high_po for the core because
+0.55 mS over the six corners (gm_alone). The core uses n diffusion rather than high_po because
 its sheet moves less with the res corner, which keeps the Gm's current at ff, and with it the
 output floor of its NMOS cascodes, lower for the same gm at hot_fast. Note that the core can
 sustain itself without the seed, so a power-down must stop it with switches, core_gate to vdd and

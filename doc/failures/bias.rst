@@ -16,7 +16,7 @@ range (0.396 mS at hot_fast, 0.585 mS at cold_slow), but power_up took 3.6 us at
 (0.74 us before) and 1.8 us at ss. The start-up device stops conducting at ibias less its own
 threshold, where the core's NMOS diode still carries only a few nA, and from there the core grows
 on its own loop gain, which is slow at such currents. A low-threshold start-up device gave 2.9 us.
-We dropped the start-up device: a tenth of ibias now always pulls on core_gate (xseed), so the
+The start-up device is gone: a tenth of ibias now always pulls on core_gate (xseed), so the
 loop has no zero-current solution, and the core's output replaces the host's share.
 
 Core devices of 20/2
