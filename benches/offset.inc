@@ -84,15 +84,13 @@ let window_start_ns = 1e9*$window_delay
 * The bracket is 0.2 uV around the servo's balance, or the whole range if y1 does not change
 * sign across it. The mismatch draw stays across alter.
 let balance = vector(3)
+let y1_ends = vector(2)
 let dac_diff = vector(3)
 let dac_common = vector(3)
 let guess = 0
 let lo = 0
 let hi = 0
 let mid = 0
-let span = 0
-let past = 0
-let last = 0
 let k = 0
 let state = 0
 while state < 3
@@ -112,20 +110,21 @@ while state < 3
   let dac_common[state] = i(vdacn) + i(vdacp)
   alter @eservo[gain] = 0
 
-  * Both ends of the bracket in one sweep, so that each point starts from the last one's
-  * solution. The sweep runs in half steps to a quarter step past hi, because with a whole step
-  * rounding can leave it a single point.
+  * Each end of the bracket is an op of its own. A dc sweep across it, each point starting from
+  * the last, held y1 at its negative rail over the whole bracket once the Gm's tail came from
+  * the PTAT core, and then the bisection ran over the whole range.
   let lo = guess - 0.1e-6
   let hi = guess + 0.1e-6
-  let span = (hi - lo) / 2
-  let past = hi + span / 4
-  dc vstim $&lo $&past $&span
-  let y1_ends = v(y1p) - v(y1n)
-  let last = length(y1_ends) - 1
+  alter vstim dc = $&lo
+  op
+  let y1_ends[0] = v(y1p) - v(y1n)
+  alter vstim dc = $&hi
+  op
+  let y1_ends[1] = v(y1p) - v(y1n)
   if y1_ends[0] > 0
     let lo = -50e-3
   end
-  if y1_ends[last] < 0
+  if y1_ends[1] < 0
     let hi = 50e-3
   end
   let k = 0

@@ -51,3 +51,17 @@ share at the planted threshold, and compares that with the whole loop. In ``sign
 signoff/keyread.toml offset_dac_planted --corner tt`` this gives -0.212 mV against -0.213 mV, an
 error of 0.0014 mV. The check still fails a deck whose balances miss the planted sink, count it
 twice or have their sign wrong. The offset bench keeps the zero-input share for its own rows.
+
+Bracket lost with the PTAT core
+-------------------------------
+
+With the Gm's tail from the bias block's PTAT core, every offset run took four times its CPU
+(173 s against 46 s for sample 1 at tt, one ngspice run alone). The servo op still landed within
+a few nV of the balance, but the dc sweep that took both ends of the 0.2 uV bracket held y1 at
+its negative rail (-1.414 V) at all three points, so the bench took the whole +-50 mV range and
+bisected it in 20 more ops a state, each stepping gmin. The sweep starts each point from the last
+one's solution, and there it kept the other side's solution. Each end of the bracket is now an op
+of its own, which gives y1 of -30 mV and +30 mV at the two ends, ten gmin-stepped ops a run in
+place of 68, and the same balances within 5 nV (offset bench, sample 1 at tt, run by hand with
+signoff's start-up file). Over the 30 samples at tt the offset sigma is 0.292 mV
+(``signoff sim signoff/keyread.toml offset --corner tt``, extracted core).
