@@ -63,7 +63,10 @@ Ports
 The host makes ibias as a bandgap voltage of 1.2 V over 120 kOhm of the kit's high_po resistor
 (w = 1.41 um, l = 520 um) on the same die, and mirrors it into the pin through a mirror that
 stays saturated with the pin at up to 1 V. Every level inside the readout is this current times
-another high_po resistor, so the levels hold over the corners.
+another high_po resistor, so the levels hold over the corners. The Gm cell's tail current comes
+from a PTAT core in the bias block, seeded by a tenth of ibias, so that the Gm's
+transconductance holds over temperature. The core holds no start-up circuit, because the seed
+always pulls on it.
 
 Operating conditions
 --------------------
@@ -378,12 +381,15 @@ parentheses.
      - schematic
 
 Outside CI, ``make noise-schematic`` gives 16.87 uV at ff for the noise row on the schematics of
-the Gm cell and int1, and ``make mismatch`` gives an offset sigma of 0.299 mV over 300 samples at
-tt, with a 95 % interval of 0.277 to 0.325 mV (extracted core). The stretch row on the chain noise against the budget's 6 uV is missed, with
-7.28 uV at ss. Two of the project's rows miss at the crossings of the specification's ranges,
-outside CI (make crossings, crossings.rst): the Gm transconductance gives 0.356 mS at ff, 85 C
-and 1.62 V with high resistors (0.375 to 0.625 mS asked), and int2 settles to 0.46 % there (0.1 %
-asked). Every conversion at +-0.25 mV is still correct there, in 128 to 142 cycles.
+the Gm cell and int1 (a run on the tree before the PTAT core and int2's halved capacitors, not
+repeated on this one), and ``make mismatch`` gives an offset sigma of 0.319 mV over 300 samples at
+tt, with a 95 % interval of 0.296 to 0.347 mV (extracted core, doc/crossings.rst). The stretch row
+on the chain noise against the budget's 6 uV is missed, with 7.28 uV at ss. At the crossings of the
+specification's ranges (``make crossings``, doc/crossings.rst) every row outside the bridge's
+stretch noise terms is met: the Gm gives 0.401
+to 0.547 mS over the six corners, int2 settles to at most 0.068 %, the common-mode loops of the Gm
+and int1 keep at least 56.6 and 58.5 deg, and every conversion at +-0.25 mV is correct, in
+134 to 142 cycles.
 
 Power
 -----

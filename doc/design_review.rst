@@ -290,13 +290,21 @@ unless a row names another run.
      - ``make antenna`` in CI, tests/test_antenna.py
 
    * - R32
-     - The crossings record and its two pending rows come from a run made before int1 was
-       redrawn as mirrored halves, the Gm's pins moved and the merged extraction arrived, and
-       the two common-mode loops kept less than two degrees at cold_slow.
+     - The crossings record and its two pending rows came from a run made before int1 was
+       redrawn as mirrored halves, the Gm's pins moved and the merged extraction arrived. On the
+       drawn core the Gm gave 0.356 mS at hot_fast (0.375 to 0.625 mS asked), int2 settled to
+       0.463 % there (0.1 % asked), and the common-mode loops of int1 and the Gm kept 45.6 and
+       46.3 deg at cold_slow.
      - serious
-     - Open. The record is not yet re-run on this tree, and its two misses stay listed in
-       signoff/pending under crossings keys.
-     - none yet
+     - The Gm's tail comes from a PTAT core seeded by a tenth of ibias, and the DAC's share is
+       4 % higher (doc/failures/bias.rst). int2's capacitors are halved, with its CMFB sensing
+       devices halved too (doc/failures/int2.rst). int1's CMFB sensing devices are 1/1 um and the
+       Gm's CMFB mirror is drawn at L = 3 (doc/failures/int1.rst, doc/failures/gm.rst). The
+       recorded run gives 0.401 to 0.547 mS, int2 settling of at most 0.068 %, and common-mode
+       margins of at least 58.5 deg (int1) and 56.6 deg (Gm) over the six corners, and every
+       +-0.25 mV conversion there is right (doc/crossings.rst).
+     - the recorded ``make crossings`` run, and gm_transconductance, int2_settling,
+       int1_cm_phase_margin and gm_cm_phase_margin at tt, ss and ff in CI
    * - R33
      - The key statistics' 20 die offsets had a sigma of 0.20 mV and a mean of +98 uV, while the
        offset row measured 0.361 mV over 30 samples on the same tree.

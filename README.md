@@ -8,7 +8,7 @@ decides in a few tens of cycles and a small one gets up to 511 cycles of averagi
 data, masking or repeated reads are needed.
 
 ```
-  ibias 10 uA -> bias ------------------------------------------------ 10 uA to every block
+  ibias 10 uA -> bias ---------------------------- 10 uA to every block, a PTAT tail to the Gm
                    |
   bridge_drive   top 0.65 V   +------+ vgp/vgn  +------+ y1  +------+ y2  +------------+ qup, qdn
   (regulator) -> column ----> |  gm  |--+------>| int1 |---->| int2 |---->| 2x strong- |--+--> keyread_ctrl
@@ -70,9 +70,9 @@ leaves out the bridge, as the row asks. With the selected cell's chains and swit
 18.8 uV at ff (noise bench, `vn_total_uv`). As gates from the stock flow, the logic takes 191 uW
 at the typical corner and 20 MHz (flow bench), beside the readout's 1.25 mW. Every binding row of
 the specification is built and met. One stretch row of the project's own misses and stands in
-[signoff/pending](signoff/pending) with its figure, the bridge chain noise against its budget, and
-so do the two rows of the project's own that the crossings miss
-([doc/crossings.rst](doc/crossings.rst)). Both stretch rows of the specification are met.
+[signoff/pending](signoff/pending) with its figure, the bridge chain noise against its budget. At
+the crossings of the specification's ranges every row outside the bridge's stretch noise terms is
+met too ([doc/crossings.rst](doc/crossings.rst)). Both stretch rows of the specification are met.
 
 The key statistics carry each die's offset as the offset bench's own mismatch sample of the same
 seed, so the 20 dies have the offset row's spread (0.357 mV, samples 1 to 20). The bit error rate
@@ -138,7 +138,10 @@ The host makes ibias as a bandgap voltage of 1.2 V over 120 kOhm of the kit's hi
 through a mirror that stays saturated with the pin at up to 1 V. ibias then follows the high_po
 sheet and its temperature coefficient, and every level inside the readout (bridge bottom, vcm, vcmg,
 the thresholds) is this current times a high_po resistor, so the levels hold over the corners. Every
-bench models the host this way (benches/host.inc).
+bench models the host this way (benches/host.inc). The Gm cell's tail is the one current that does
+not follow ibias. It comes from a PTAT core in the bias block (a low-threshold PMOS beta multiplier
+over 73 kOhm of n diffusion), which a tenth of ibias seeds, so that the Gm's transconductance holds
+over temperature ([doc/design.rst](doc/design.rst), bias contract).
 
 start may come from another clock domain. It passes two falling-edge flops, and only its rising
 edge acts, so a start that stays high past done does not begin a second readout.
@@ -172,7 +175,7 @@ and signoff does not judge.
 | `make budget` | the error budget and the loop coefficients |
 | `make budget-shares` | outside CI: each block's noise and offset share at tt, against the budget ([doc/model.rst](doc/model.rst)) |
 | `make plots` | the datasheet's curves from the last signoff run and `make mismatch` (doc/plots/plots.py) |
-| `make crossings` | outside CI: every block bench and the +-0.25 mV decision at the three crossings ([doc/crossings.rst](doc/crossings.rst)) |
+| `make crossings` | outside CI: every block bench and the +-0.25 mV decision at the three locked corners and the three crossings ([doc/crossings.rst](doc/crossings.rst)) |
 | `make mismatch` | outside CI: the offset bench over 300 mismatch samples at tt ([doc/crossings.rst](doc/crossings.rst)) |
 | `make noise-schematic` | outside CI: the noise row on the schematics of the Gm cell and int1 |
 | `make model-range` | outside CI: the model against the transistors at +-0.1 mV and +-8 mV, beyond full scale, at tt ([doc/model.rst](doc/model.rst)) |
