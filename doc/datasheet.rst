@@ -89,7 +89,7 @@ Operating conditions
 Performance
 -----------
 
-Every figure below comes from the clean-clone CI run of 2026-12-21 (``.ci/run``, which runs
+Every figure below comes from the clean-clone CI run of 2026-12-22, 06:25 to 07:27 (``.ci/run``, which runs
 ``signoff run`` on signoff/keyread.toml, gm.toml and int1.toml, build/signoff/keyread/spec/table.md
 of that run) unless the text names a make target that runs outside CI or the source names
 other runs. Source says what was simulated. "Extracted core" means the Gm
@@ -111,7 +111,7 @@ parentheses.
      - Source
    * - Cycles to a decision at +-0.25 mV, nominal devices (transistors)
      - at most 200 cycles
-     - 147 (126 to 147) cycles
+     - 142 (134 to 142) cycles
      - ff
      - extracted core
    * - Correct bit at +-0.25 mV, nominal devices (transistors)
@@ -121,7 +121,7 @@ parentheses.
      - extracted core
    * - Cycles to a correct decision at +-2 mV (transistors)
      - at most 70 cycles
-     - 49 (48 to 49) cycles
+     - 48 cycles
      - tt, both signs
      - extracted core
    * - Correct bit at +-2 mV (transistors)
@@ -131,57 +131,57 @@ parentheses.
      - extracted core
    * - Supply current during a conversion, bridge drive included (transistors)
      - at most 1.6 mA
-     - 0.6952 mA
+     - 0.7044 mA
      - tt
      - extracted core
    * - Input-referred noise of Gm cell and first integrator, 1 Hz to 1 MHz (.noise estimate)
      - at most 25 uV
-     - 16.91 (13.39 to 16.91) uV
+     - 16.7 (14.23 to 16.7) uV
      - ff
      - extracted core
    * - Input-referred offset sigma of Gm cell, first integrator and DAC (mismatch run)
      - at most 0.4 mV
-     - 0.3597 mV
+     - 0.2923 mV
      - tt (30 samples)
      - extracted core
    * - Phase margin of the bridge drive's regulator loop
      - at least 45 deg
-     - 59.84 (59.84 to 72) deg
+     - 59.84 (59.84 to 72.04) deg
      - ss
      - extracted core
    * - Phase margin of the first integrator's differential loop
      - at least 55 deg
-     - 81.85 (81.85 to 91.31) deg
+     - 87.43 (87.43 to 97.93) deg
      - ff
      - extracted core
    * - Phase margin of the first integrator's common-mode loop
      - at least 45 deg
-     - 52.11 (52.11 to 54.54) deg
+     - 64.43 (64.43 to 65.48) deg
      - ff
      - extracted core
    * - Phase margin of the Gm cell's common-mode loop
      - at least 45 deg
-     - 52.03 (52.03 to 53.28) deg
+     - 60.59 (60.59 to 62.35) deg
      - ff
      - extracted core
    * - Phase margin of the second integrator's differential loop
      - at least 55 deg
-     - 91.07 (91.07 to 93.43) deg
+     - 87.76 (87.76 to 89.92) deg
      - ff
      - schematic
    * - Phase margin of the second integrator's common-mode loop
      - at least 45 deg
-     - 59.83 (59.83 to 68.41) deg
+     - 55.34 (55.34 to 62.57) deg
      - tt
      - schematic
    * - Time from the supply ramp's end until every bias and common-mode node has settled
      - at most 5 us
-     - 0.903 (0.4956 to 0.903) us
+     - 1.031 (0.4884 to 1.031) us
      - ss
      - extracted core
    * - Model against transistors, decision cycles at +-0.5 mV, same corner
      - at most 15 %
-     - 1.124 (0 to 1.124) %
+     - 1.053 (0 to 1.053) %
      - ss
      - model and extracted core
    * - Bit error rate, 320 cells at 2 mV sigma, 200 reads each (model)
@@ -191,12 +191,12 @@ parentheses.
      - model
    * - Bit flips against a golden read at 1.8 V and 27 C (model) (stretch)
      - at most 3 %
-     - 0.3543 (0.003167 to 0.3543) %
+     - 0.1092 (0.06324 to 0.1092) %
      - 1.98 V, -40 C
      - model
    * - Cells left undecided after 511 cycles (model) (stretch)
      - at most 1 %
-     - 0.7781 %
+     - 0.7984 %
      - tt
      - model
    * - Failed checks of the self-checking logic bench
@@ -246,12 +246,12 @@ parentheses.
      - extracted core
    * - Share of ones over 320 cells and 200 reads each (model, offsets from the circuit)
      - at least 39.4, at most 59.4 %
-     - 45.23 %
+     - 50.83 %
      - tt
      - model
    * - Sigma of the key statistics' 20 die offsets, the offset bench's mismatch samples 1 to 20
      - at least 0.205, at most 0.393 mV
-     - 0.3565 mV
+     - 0.3251 mV
      - tt
      - extracted core
    * - Largest difference between the closed form of the bridge and the 320 simulated cells
@@ -291,12 +291,12 @@ parentheses.
      - extracted core
    * - Offset bench against a planted 1.00 mV input offset, nominal devices
      - at most 0.05 mV
-     - 0.0003346 mV
+     - 0.0003519 mV
      - tt
      - extracted core
    * - Offset bench against a planted 1 uA excess on the DAC's +1 sink, nominal devices
      - at most 0.05 mV
-     - 0.00143 mV
+     - 0.00161 mV
      - tt
      - extracted core
    * - Drop across the selected bridge cell, 0.40 V within 15 %
@@ -311,57 +311,57 @@ parentheses.
      - extracted core
    * - Common-mode charge that the DAC moves into the Gm outputs in one window with q nonzero, window of the corner
      - at most 5 fC
-     - 0.5313 (0.1082 to 0.5313) fC
-     - ss
+     - 0.7787 (0.1933 to 0.7787) fC
+     - ff
      - schematic
    * - DAC common-mode current of the worse state times the window, mean and 3 sigma of 30 mismatch samples
      - at least -5, at most 5 fC
-     - -2.765 to 3.017 fC
+     - -3.105 to 3.338 fC
      - tt (30 samples)
      - extracted core
    * - DAC full scale referred to the input, 6 mV within 10 %, from the real Gm cell, DAC and window
      - at least 5.4, at most 6.6 mV
-     - 5.997 mV
+     - 6.002 mV
      - tt
      - extracted core
    * - DAC full scale referred to the input, within the range that keeps +-0.25 mV at 170 cycles or fewer
      - at least 3.5, at most 9 mV
-     - 5.292 (5.292 to 7.045) mV
-     - ss
+     - 6.627 (6.002 to 6.627) mV
+     - ff
      - extracted core
    * - Gm cell transconductance, 0.5 mS within 25 %
      - at least 0.375, at most 0.625 mS
-     - 0.4637 (0.4637 to 0.4805) mS
-     - tt
+     - 0.4392 (0.4392 to 0.5259) mS
+     - ss
      - extracted core
    * - Lowest of vgp and vgn in a quarter-mV conversion, above the level where the Gm's NMOS cascodes let go
      - at least 0 mV
-     - 78.14 (78.14 to 193.2) mV
+     - 56.58 (56.58 to 209.1) mV
      - ff
      - extracted core
    * - A positive y1 step moves y2 up at once through Cff
      - at least 0 mV
-     - 4.7 (4.7 to 4.813) mV
+     - 4.644 (4.644 to 4.793) mV
      - ff
      - schematic
    * - A positive y1 step moves y2 up again after phi2 through Cs
      - at least 0 mV
-     - 4.551 (4.551 to 4.709) mV
+     - 4.501 (4.501 to 4.686) mV
      - ff
      - schematic
    * - int2 settling error at the end of phi2
      - at most 0.1 %
-     - 0.0601 (0.01301 to 0.0601) %
+     - 0.0679 (0.00971 to 0.0679) %
      - ff
      - schematic
    * - Worst on-resistance of the y1 sampling switches over y1's swing
      - at most 5 kOhm
-     - 1.667 (0.2703 to 1.667) kOhm
+     - 1.653 (0.2705 to 1.653) kOhm
      - ss
      - schematic
    * - Time from q valid, 1 mV past the threshold, to the opening of the DAC window
      - at least 0 ns
-     - 1.337 (1.337 to 3.438) ns
+     - 1.338 (1.338 to 3.44) ns
      - ss
      - schematic
    * - Wrong decisions 1 mV either side of the thresholds
@@ -394,11 +394,11 @@ and int1 keep at least 56.6 and 58.5 deg, and every conversion at +-0.25 mV is c
 Power
 -----
 
-The readout draws 0.695 mA from vdd at tt during a conversion (1.25 mW at 1.8 V), bridge drive
+The readout draws 0.704 mA from vdd at tt during a conversion (1.27 mW at 1.8 V), bridge drive
 included and the host's ibias not. The logic runs as RTL in the transistor benches, so its current
 is not in that figure. As gates from the stock flow, keyread_ctrl takes 191 uW at the typical
 corner and 20 MHz (flow bench, with the flow's default switching activity), which brings the
-whole readout to about 1.44 mW.
+whole readout to about 1.46 mW.
 
 Loop model parameters
 ---------------------
@@ -416,9 +416,9 @@ run). Cs/Ci and Cff/Ci are 0.5 at every corner.
      - ff
      - Unit
    * - Gm
-     - 0.462
-     - 0.479
-     - 0.476
+     - 0.478
+     - 0.437
+     - 0.524
      - mS
    * - Cint
      - 1.03
@@ -427,13 +427,13 @@ run). Cs/Ci and Cff/Ci are 0.5 at every corner.
      - pF
    * - int1 DC gain through Gm
      - 3.1e5
-     - 4.2e5
-     - 9.4e4
+     - 4.1e5
+     - 9.0e4
      - V/V
    * - DAC current
-     - 6.60
-     - 5.83
-     - 7.60
+     - 6.84
+     - 6.06
+     - 7.87
      - uA
    * - DAC window
      - 20.99
@@ -442,8 +442,8 @@ run). Cs/Ci and Cff/Ci are 0.5 at every corner.
      - ns
    * - VFS
      - 6.00
-     - 5.29
-     - 7.05
+     - 6.02
+     - 6.63
      - mV
    * - y1 limit (int1's output, differential)
      - 1.79
@@ -457,18 +457,18 @@ run). Cs/Ci and Cff/Ci are 0.5 at every corner.
      - mV
    * - systematic offset
      - -0.3
-     - -0.6
-     - 0.2
+     - -0.7
+     - 0.1
      - uV
    * - model cycles at +0.5 and -0.5 mV
      - 96, 96
-     - 90, 90
-     - 104, 104
+     - 96, 96
+     - 101, 101
      - cycles
    * - transistor cycles at +0.5 and -0.5 mV
      - 96, 96
-     - 89, 89
-     - 104, 104
+     - 95, 95
+     - 101, 101
      - cycles
 
 Key statistics
@@ -485,8 +485,8 @@ undecided share, which are given with their 95 % intervals. Each die's readout o
 offset bench's mismatch sample of the same seed, simulated at the same condition. The figures of
 this section come from the keystats runs of the CI run. At 1.8 V and 27 C the 6,400 differences
 have a sigma of 1.99 mV and 50.7 % of them are positive (49.4 % of the 320), the 20 offsets have a
-mean of -109 uV and a sigma of 0.357 mV, and the input noise is 16.1 nV/rtHz white with a flicker
-corner of 4.25 kHz.
+mean of -38 uV and a sigma of 0.325 mV, and the input noise is 16.1 nV/rtHz white with a flicker
+corner of 4.98 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -501,48 +501,48 @@ corner of 4.25 kHz.
      - VFS
    * - 1.8 V, 27 C
      - 0 %
-     - 0 % (0 to 0.061)
-     - 0.78 % (0.60 to 1.01)
-     - 45.2 %
+     - 0 % (0 to 0.060)
+     - 0.80 % (0.62 to 1.03)
+     - 50.8 %
      -
      - 6.00 mV
    * - 1.62 V, -40 C
      - 0 %
-     - 0.34 % (0.23 to 0.51)
-     - 0.54 % (0.39 to 0.73)
-     - 43.9 %
+     - 0.078 % (0.035 to 0.171)
+     - 0.73 % (0.55 to 0.95)
+     - 51.3 %
      - 0.66 %
-     - 4.84 mV
+     - 5.20 mV
    * - 1.98 V, -40 C
      - 0 %
-     - 0.35 % (0.24 to 0.53)
-     - 0.62 % (0.46 to 0.83)
-     - 44.0 %
+     - 0.109 % (0.054 to 0.220)
+     - 0.67 % (0.51 to 0.89)
+     - 51.0 %
      - 0.66 %
-     - 5.14 mV
+     - 5.46 mV
    * - 1.62 V, 85 C
      - 0 %
-     - 0.030 % (0.009 to 0.099)
-     - 0.91 % (0.72 to 1.16)
-     - 45.0 %
+     - 0.063 % (0.026 to 0.151)
+     - 0.78 % (0.60 to 1.01)
+     - 50.5 %
      - 0.42 %
-     - 6.32 mV
+     - 6.13 mV
    * - 1.98 V, 85 C
      - 0 %
-     - 0.003 % (0.001 to 0.012)
-     - 0.99 % (0.78 to 1.25)
-     - 45.5 %
+     - 0.071 % (0.031 to 0.164)
+     - 0.84 % (0.65 to 1.08)
+     - 50.5 %
      - 0.42 %
-     - 6.66 mV
+     - 6.42 mV
 
 At 1.8 V and 27 C the flips are the later reads of a cell against its own first read, so they
-come from noise alone. The share of ones sits about four points below the 49.4 % of positive
-cells among the 320, for the dies' mean offset of -109 uV (about two points) and the cells close
-to zero that stay undecided. The mean Hamming distance between the first keys of two dies is 8.05
-bits of 16 at tt (190 pairs), against 8 for independent bits. About 0.7 % of the cells at 2 mV
+come from noise alone. The share of ones sits about one point above the 49.4 % of positive cells
+among the 320, within what the 20 dies' offsets (sigma 0.325 mV against the cells' 2 mV) move it.
+The mean Hamming distance between the first keys of two dies is 8.09 bits of 16 at tt (190
+pairs), against 8 for independent bits. About 0.7 % of the cells at 2 mV
 sigma lie within the 18 uV that a 511-cycle conversion needs, so the undecided share sits near the
-stretch row's 1 % by construction, and its interval at 1.62 V, 85 C and at 1.98 V, 85 C reaches
-past 1 %.
+stretch row's 1 % by construction, and its interval at tt, at 1.62 V, 85 C and at 1.98 V, 85 C
+reaches past 1 %.
 
 A bit is the sign of its cell's difference plus its die's offset, so it flips when that sum
 crosses zero between 1.8 V, 27 C and another condition, or when the noise decides a cell close to
@@ -552,11 +552,11 @@ zero differently. Three things move the sum:
   cells change sign on their own at -40 C and 0.42 % at 85 C.
 * the common scale, which follows the drop across the cell while the offset does not scale with
   it.
-* the readout offset, which moves by 28 uV at most between 1.8 V, 27 C and the corners of the
-  range (the dies' offsets printed by the same runs, largest at 1.98 V and -40 C).
+* the readout offset, which moves by 24 uV at most between 1.8 V, 27 C and the corners of the
+  range (the dies' offsets printed by the same runs, largest at 1.62 V and -40 C).
 
-The flips are largest at -40 C, where the elements drift furthest apart, and stay two orders of
-magnitude below the stretch row's 3 %. How they depend on the split of a chain's spread among
+The flips are largest at -40 C, where the elements drift furthest apart, and stay more than an
+order of magnitude below the stretch row's 3 %. How they depend on the split of a chain's spread among
 li1, mcon and via is given in the model description (Loop model, key statistics and error budget,
 section Spread among li1, mcon and via), from one run of the three splits on the same dies.
 

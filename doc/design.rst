@@ -20,8 +20,8 @@ third in the source), the window is 21.0 ns at tt and the Gm cell gives 0.48 mS,
 The offset bench measures VFS directly, from the input that balances the DAC steered to +1 and to
 -1, times the window duty of a clockgen transient in the same run. The DAC current is a fixed
 share of ibias, while the Gm's tail comes from the bias block's PTAT core, which rises with
-temperature about as fast as the pair's gm/Id falls. VFS therefore holds within 6.0 to 6.6 mV over
-tt, ss, ff and the three crossings. With both currents a fixed share of ibias it followed the
+temperature about as fast as the pair's gm/Id falls. VFS therefore holds within 5.98 to 6.63 mV
+over tt, ss, ff and the three crossings (``make crossings``, doc/crossings.rst). With both currents a fixed share of ibias it followed the
 Gm's gm/Id, from 5.3 mV at ss, -40 C to 7.0 mV at ff, 85 C.
 
 Bias contract
@@ -43,21 +43,22 @@ with the difference of their gate-source voltages, which goes as n UT, across 73
 diffusion, so its current rises with temperature. A tenth of ibias always pulls on the core's PMOS gate. The loop
 then has no zero-current solution and needs no start-up branch, and about 40 % of ib_gm follows
 ibias, which tempers the core's rise to what the pair needs. The Gm now stays within 0.40 to
-0.55 mS over the six corners (gm_alone). The core uses n diffusion rather than high_po because
+0.55 mS over the six corners (gm_alone in the same crossings run). The core uses n diffusion rather than high_po because
 its sheet moves less with the res corner, which keeps the Gm's current at ff, and with it the
 output floor of its NMOS cascodes, lower for the same gm at hot_fast. Note that the core can
 sustain itself without the seed, so a power-down must stop it with switches, core_gate to vdd and
 core_mirror to vss (core_source then follows vdd). Once they open and ibias is back, the seed
 restarts it from that state. The core's devices are kept small for a fast start, so its
-mismatch adds to the Gm's own: over the offset bench's 30 mismatch samples at tt the Gm's gm has
-a sigma of 4.2 % (2.3 % on a share of ibias), and VFS ranges from 5.3 to 6.5 mV.
+mismatch adds to the Gm's own: over the offset bench's 300 mismatch samples at tt (``make
+mismatch``, doc/crossings.rst) the Gm's gm has a sigma of 4.0 % (about 2.3 % on a share of
+ibias), and VFS ranges from 5.27 to 6.78 mV.
 
 Blocks
 ------
 
 Every block is one subcircuit in circuits/, with the reason for each size beside the device. The
 column, the quantizer and the top (keyread) are parents that only the benches include. The whole
-readout draws 0.695 mA from vdd at tt during a conversion (decide bench in the CI run that the
+readout draws 0.704 mA from vdd at tt during a conversion (decide bench in the CI run that the
 README cites, extracted core).
 
 .. list-table::

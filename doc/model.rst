@@ -350,7 +350,8 @@ and none can change sign. The drift that does not scale comes from the differenc
 elements' coefficients (at -40 C li1 keeps 3.1 points more than via and 5.3 more than mcon), so it
 is largest when the spread sits evenly on elements that drift apart.
 
-The figures below come from one run of ``make keystats-splits`` (outside CI, 2026-12-21, this revision's benches), which
+The figures below come from one run of ``make keystats-splits`` (outside CI, 2026-12-21, on the tree
+before the PTAT core and int2's halved capacitors, and not repeated since), which
 runs the keystats bench at the four crossings with all three splits on the same 20 dies, the same
 die offsets and the same normal draw of 6,400 cells, scaled by each split's shares. They are the
 cells whose difference changes sign between 1.8 V, 27 C and -40 C or 85 C (the same at both
@@ -414,8 +415,8 @@ with the mismatch of one block at a time. Every block sits in a wrapper subcircu
 ngspice resolves it through the instance hierarchy, so a wrapper at zero leaves its block at
 nominal while the others keep their draws.
 
-The last ``make budget-shares`` (tt, extracted Gm and int1, 30 samples, seeds 1 to 30) gave the
-shares below. The Gm cell takes more than the plan gave it for both noise and offset, and the
+The last ``make budget-shares`` (tt, extracted Gm and int1, 30 samples, seeds 1 to 30, on the tree
+before the PTAT core and int2's halved capacitors, and not repeated since) gave the shares below. The Gm cell takes more than the plan gave it for both noise and offset, and the
 chains are just over theirs, while int1 and the DAC take far less. Both totals meet the
 specification's limits, so we left the allocations as the plan set them and let the budget print
 the overruns.

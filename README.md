@@ -28,7 +28,7 @@ under [doc/failures](doc/failures).
 
 ## Results
 
-Every figure below comes from the last clean-clone run of `.ci/run` on 2026-12-21 (21:28 to 22:27), as it runs `signoff run` on signoff/keyread.toml, gm.toml and int1.toml
+Every figure below comes from the last clean-clone run of `.ci/run` on 2026-12-22 (06:25 to 07:27), as it runs `signoff run` on signoff/keyread.toml, gm.toml and int1.toml
 (build/signoff/NAME/spec/table.md of that run), except where a row names a make target that runs
 outside CI. The Gm cell and int1 are drawn, so every bench simulates their netlists extracted from
 the layout by `make extract` (wiring capacitance, no resistance, the fingers of each device merged), and every other block from its schematic with
@@ -39,36 +39,36 @@ on the extracted core at the same corner.
 
 | Row of the specification | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Cycles to a decision at +-0.25 mV | at most 200 | 147 | ff (126 at ss, 136 at tt) | extracted core |
+| Cycles to a decision at +-0.25 mV | at most 200 | 142 | ff (134 at ss, 136 at tt) | extracted core |
 | Correct bit at +-0.25 mV | 1 | 1 | every corner, both signs | extracted core |
-| Cycles to a decision at +-2 mV | at most 70 | 49 | tt | extracted core |
+| Cycles to a decision at +-2 mV | at most 70 | 48 | tt | extracted core |
 | Correct bit at +-2 mV | 1 | 1 | tt, both signs | extracted core |
-| Supply current during a conversion, bridge drive included | at most 1.6 mA | 0.695 mA | tt | extracted core |
-| Input-referred noise of Gm and int1, 1 Hz to 1 MHz (.noise estimate) | at most 25 uV | 16.91 uV | ff | extracted core |
-| The same, on the schematics of the Gm cell and int1 (`make noise-schematic`) | at most 25 uV | 16.87 uV | ff | schematic |
-| Offset sigma of Gm, int1 and DAC, 30 samples | at most 0.4 mV | 0.360 mV | tt | extracted core |
-| The same over 300 samples (`make mismatch`, [doc/crossings.rst](doc/crossings.rst)), with its 95 % interval | at most 0.4 mV | 0.299 mV (0.277 to 0.325 mV) | tt | extracted core |
+| Supply current during a conversion, bridge drive included | at most 1.6 mA | 0.704 mA | tt | extracted core |
+| Input-referred noise of Gm and int1, 1 Hz to 1 MHz (.noise estimate) | at most 25 uV | 16.70 uV | ff | extracted core |
+| The same, on the schematics of the Gm cell and int1 (`make noise-schematic`, before the PTAT core and int2's halved capacitors, not repeated) | at most 25 uV | 16.87 uV | ff | schematic |
+| Offset sigma of Gm, int1 and DAC, 30 samples | at most 0.4 mV | 0.292 mV | tt | extracted core |
+| The same over 300 samples (`make mismatch`, [doc/crossings.rst](doc/crossings.rst)), with its 95 % interval | at most 0.4 mV | 0.319 mV (0.296 to 0.347 mV) | tt | extracted core |
 | Phase margin, bridge drive, Gm cell as load | at least 45 deg | 59.8 deg | ss | extracted core |
-| Phase margin, int1 differential (phi1, phi2, reset) | at least 55 deg | 81.8 deg | ff | extracted core |
-| Phase margin, int1 differential, int1 configuration alone | at least 55 deg | 81.8 deg | ff | extracted core |
-| Phase margin, int1 common mode | at least 45 deg | 52.1 deg | ff | extracted core |
-| Phase margin, Gm common mode | at least 45 deg | 52.0 deg | ff | extracted core |
-| Phase margin, int2 differential (phi1, phi2, reset) | at least 55 deg | 91.1 deg | ff | schematic |
-| Phase margin, int2 common mode | at least 45 deg | 59.8 deg | tt | schematic |
-| Power-up settling after the supply ramp | at most 5 us | 0.90 us | ss | extracted core |
+| Phase margin, int1 differential (phi1, phi2, reset) | at least 55 deg | 87.4 deg | ff | extracted core |
+| Phase margin, int1 differential, int1 configuration alone | at least 55 deg | 87.5 deg | ff | extracted core |
+| Phase margin, int1 common mode | at least 45 deg | 64.4 deg | ff | extracted core |
+| Phase margin, Gm common mode | at least 45 deg | 60.6 deg | ff | extracted core |
+| Phase margin, int2 differential (phi1, phi2, reset) | at least 55 deg | 87.8 deg | ff | schematic |
+| Phase margin, int2 common mode | at least 45 deg | 55.3 deg | tt | schematic |
+| Power-up settling after the supply ramp | at most 5 us | 1.03 us | ss | extracted core |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | logic bench |
-| Model against transistors, decision cycles at +-0.5 mV | at most 15 % | 1.12 % | ss (0 at tt and ff) | model and extracted core |
+| Model against transistors, decision cycles at +-0.5 mV | at most 15 % | 1.05 % | ss (0 at tt and ff) | model and extracted core |
 | Bit error rate, 320 cells at 2 mV sigma, 200 reads each | at most 0.5 % | 0 % | tt (0 % at the four corners of the range) | model |
-| Bit flips against a golden read at 1.8 V and 27 C (stretch), with the bridge's own drift, 6,400 cells, 10 reads each | at most 3 % | 0.35 % (95 % interval 0.24 to 0.53 %) | 1.98 V, -40 C (0.003 to 0.35 % over the four corners of the range) | model |
-| Undecided cells (stretch), 6,400 cells, 10 reads each | at most 1 % | 0.78 % (95 % interval 0.60 to 1.01 %) | tt (0.54 to 0.99 % at the four corners of the range) | model |
+| Bit flips against a golden read at 1.8 V and 27 C (stretch), with the bridge's own drift, 6,400 cells, 10 reads each | at most 3 % | 0.11 % (95 % interval 0.05 to 0.22 %) | 1.98 V, -40 C (0 to 0.11 % at tt and the four corners of the range) | model |
+| Undecided cells (stretch), 6,400 cells, 10 reads each | at most 1 % | 0.84 % (95 % interval 0.65 to 1.08 %) | 1.98 V, 85 C (0.80 % at tt, 0.67 to 0.84 % at the four corners of the range) | model |
 | Routing, antenna and open-net violations after the stock flow | 0 | 0 | | gates (stock flow) |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 1.214 and 0.109 ns | slow, fast | gates (stock flow) |
 
 The supply current is the readout's transistor current from vdd, without the host's ibias. The
 logic runs as RTL in these benches, so its own current is not in the figure. The noise figure
 leaves out the bridge, as the row asks. With the selected cell's chains and switches the total is
-18.8 uV at ff (noise bench, `vn_total_uv`). As gates from the stock flow, the logic takes 191 uW
-at the typical corner and 20 MHz (flow bench), beside the readout's 1.25 mW. Every binding row of
+18.6 uV at ff (noise bench, `vn_total_uv`). As gates from the stock flow, the logic takes 191 uW
+at the typical corner and 20 MHz (flow bench), beside the readout's 1.27 mW. Every binding row of
 the specification is built and met. One stretch row of the project's own misses and stands in
 [signoff/pending](signoff/pending) with its figure, the bridge chain noise against its budget. At
 the crossings of the specification's ranges every row outside the bridge's stretch noise terms is
@@ -227,6 +227,16 @@ and four `cpu-reference` runs side by side right after it took 48.8 to 51.7 s ea
 machine ran the four parallel simulations of CI slower during that run than the reference shows
 when it runs after. The margin to 250 is therefore not shown for this revision, and it stands in
 [signoff/pending](signoff/pending) as `ci:cpu`.
+
+The clean-clone `.ci/run` of 2026-12-22 (06:25 to 07:27), on the tree with the PTAT core and
+int2's halved capacitors, passed with keyread, gm and int1 SIGNOFF PASS in 3,708 s of wall time
+and 15,398 s of CPU (user 15,258 s and sys 140 s, from /usr/bin/time), with the keyread spec check
+at 3,246 s and its planted faults at 208 s. Nothing else ran on the machine meanwhile.
+`cpu-reference` printed 64.4 s on the idle machine right before it, and 54.9 s and 51.1 s right
+after it, which puts CI at 239, 280 and 301 times the reference. The 250 times is therefore not
+shown for this revision either, and `ci:cpu` stays in [signoff/pending](signoff/pending). The
+decide deck took 5.1 to 6.7 s of CPU a cycle in the crossings run beside seven other simulations,
+against about 4.2 s alone, so the four simulations that sign-off runs at once cost CPU of their own.
 
 Four changes brought the CPU down from about 580 times the reference:
 - KLU in place of the default sparse solver in the conversion deck, the offset bench, the key
