@@ -326,10 +326,12 @@ In the same ``make die-offsets`` run each die agrees with the offset bench's sam
 within 0.005 uV at 1.8 V and 27 C, and within 0.088 uV at the four crossings (1.62 V, -40 C:
 0.088 uV; 1.98 V, -40 C: 0.007 uV; 1.62 V, 85 C: 0.010 uV; 1.98 V, 85 C: 0.035 uV), 100 pairs in
 all. The remaining difference is the share, 0.139 in the offset bench at every corner against
-the model's own at each condition. The 20 dies have a sigma of 0.357 mV and a mean of -109 uV at
-tt, and 0.348 to 0.362 mV at the crossings. The row die_offset_sigma holds the tt figure within
-the 95 % range of a 20-sample sigma at the 300-sample 0.299 mV, 0.205 to 0.393 mV, which the old
-deck's 0.2025 mV fails.
+the model's own at each condition. That run predates the PTAT core and int2's halved capacitors,
+and was not repeated on them. There the 20 dies had a sigma of 0.357 mV and a mean of -109 uV at
+tt. In the clean-clone CI run of 2026-12-22 they have 0.325 mV and -38 uV at tt, and 0.321 to
+0.328 mV at the four crossings. The row die_offset_sigma holds the tt figure within 0.219 to
+0.393 mV, the narrower ends of the 95 % ranges of a 20-sample sigma at the 300-sample 0.299 mV
+of the older tree and 0.319 mV of this one, which the old deck's 0.2025 mV fails.
 
 Spread among li1, mcon and via
 ------------------------------

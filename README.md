@@ -75,7 +75,7 @@ the crossings of the specification's ranges every row outside the bridge's stret
 met too ([doc/crossings.rst](doc/crossings.rst)). Both stretch rows of the specification are met.
 
 The key statistics carry each die's offset as the offset bench's own mismatch sample of the same
-seed, so the 20 dies have the offset row's spread (0.357 mV, samples 1 to 20). The bit error rate
+seed, so the 20 dies have the offset row's spread (0.325 mV, samples 1 to 20, CI run of 2026-12-22). The bit error rate
 keeps the specification's 320 cells, while the flips and the undecided share read 6,400 cells, 20
 columns of 16 a die, with 95 % intervals that take the cell as the sampled unit. The flips
 include the bridge's own drift with temperature, with a third of each chain's spread in each of
@@ -100,7 +100,7 @@ The same run holds the project's own rows. The main ones:
 | Bridge chain and switch noise (stretch, against the budget's 6 and 7.3 uV) | | 7.28 and 6.94 uV | ss | extracted core |
 | Whole circuit at +0.5 mV and -0.5 mV in the model bench, bit | 1 | 1 | every corner | extracted core |
 | Share of ones over the 320 cells and 200 reads | 39.4 to 59.4 % | 45.2 % | tt | model |
-| Sigma of the key statistics' 20 die offsets (the offset bench's samples 1 to 20) | 0.205 to 0.393 mV | 0.357 mV | tt | extracted core |
+| Sigma of the key statistics' 20 die offsets (the offset bench's samples 1 to 20) | 0.219 to 0.393 mV | 0.325 mV | tt | extracted core |
 | Closed form of the bridge against the 320 simulated cells, largest difference | at most 1 uV | 0.24 uV | 1.98 V, 85 C (0.005 uV at tt) | schematic |
 
 The gm and int1 configurations each say SIGNOFF PASS: zero DRC errors in KLayout's deck and
