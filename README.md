@@ -187,19 +187,22 @@ The test command is `make test`.
 
 ## Simulation time
 
-The whole-circuit conversion has 699 MOS transistors (kit cells included, with the Gm cell and
-int1 from the merged extraction), runs the logic in Icarus through d_cosim, and stops at the flag.
+The whole-circuit conversion has 710 MOS transistors (kit cells included, with the Gm cell and
+int1 from the merged extraction, 11 more in the bias block's PTAT core than before), runs the logic in Icarus through d_cosim, and stops at the flag.
 decide prints its CPU seconds per simulated clock cycle (`cpu_per_cycle_s`), settling cycles
 included.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| last CI run, four runs at a time, +0.25 mV and -0.25 mV | 3.90 and 3.93 s | 4.15 and 4.30 s | 4.25 and 4.17 s |
-| last CI run, +2 mV and -2 mV | 4.34 and 4.15 s | | |
-| the CI run before it (2026-12-21, 15:22, same circuits), +-0.25 mV | 4.80 and 4.69 s | 4.97 and 5.20 s | 4.69 and 4.70 s |
+| last CI run (2026-12-22, 06:25), four runs at a time, +0.25 mV and -0.25 mV | 4.95 and 5.32 s | 5.82 and 5.59 s | 5.53 and 4.90 s |
+| last CI run, +2 mV and -2 mV | 5.31 and 4.98 s | | |
+| CI run of 2026-12-21, 21:28, before the PTAT core, +-0.25 mV | 3.90 and 3.93 s | 4.15 and 4.30 s | 4.25 and 4.17 s |
+| CI run of 2026-12-21, 15:22, before the PTAT core, +-0.25 mV | 4.80 and 4.69 s | 4.97 and 5.20 s | 4.69 and 4.70 s |
 
-The same deck gave both sets of figures, so the spread is the machine's own speed, which moved a
-lot during the day (see the reference below).
+The spread is the machine's own speed, which moves a lot within a day (see the reference below).
+The PTAT core costs no CPU of its own: the 12-cycle polarity bench at tt gave 3.70 and 3.78 s a
+cycle on this tree and 3.69 and 3.74 s on the tree before it, run side by side
+(`signoff sim signoff/keyread.toml polarity --corner tt`, 2026-12-22, 09:43).
 
 CI's CPU is held to at most 250 times what the CPU reference deck (`cpu-reference`, a 31-stage
 ring of kit inverters in ngspice) takes on the same idle machine, so that CI also finishes within
@@ -235,8 +238,8 @@ at 3,246 s and its planted faults at 208 s. Nothing else ran on the machine mean
 `cpu-reference` printed 64.4 s on the idle machine right before it, and 54.9 s and 51.1 s right
 after it, which puts CI at 239, 280 and 301 times the reference. The 250 times is therefore not
 shown for this revision either, and `ci:cpu` stays in [signoff/pending](signoff/pending). The
-decide deck took 5.1 to 6.7 s of CPU a cycle in the crossings run beside seven other simulations,
-against about 4.2 s alone, so the four simulations that sign-off runs at once cost CPU of their own.
+decide deck took 4.9 to 5.8 s of CPU a cycle in it against 3.9 to 4.3 s in the run of 2026-12-21,
+21:28, and 5.1 to 6.7 s in the crossings run beside seven other simulations.
 
 Four changes brought the CPU down from about 580 times the reference:
 - KLU in place of the default sparse solver in the conversion deck, the offset bench, the key
