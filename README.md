@@ -194,8 +194,10 @@ included.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| last CI run (2026-12-22, 06:25), four runs at a time, +0.25 mV and -0.25 mV | 4.95 and 5.32 s | 5.82 and 5.59 s | 5.53 and 4.90 s |
-| last CI run, +2 mV and -2 mV | 5.31 and 4.98 s | | |
+| last CI run (2026-12-22, 15:32), one ngspice thread a run, four runs at a time, +0.25 mV and -0.25 mV | 3.89 and 3.90 s | 4.20 and 4.35 s | 3.66 and 3.63 s |
+| last CI run, +2 mV and -2 mV | 3.46 and 3.50 s | | |
+| CI run of 2026-12-22, 06:25, four runs at a time, +0.25 mV and -0.25 mV | 4.95 and 5.32 s | 5.82 and 5.59 s | 5.53 and 4.90 s |
+| CI run of 2026-12-22, 06:25, +2 mV and -2 mV | 5.31 and 4.98 s | | |
 | CI run of 2026-12-21, 21:28, before the PTAT core, +-0.25 mV | 3.90 and 3.93 s | 4.15 and 4.30 s | 4.25 and 4.17 s |
 | CI run of 2026-12-21, 15:22, before the PTAT core, +-0.25 mV | 4.80 and 4.69 s | 4.97 and 5.20 s | 4.69 and 4.70 s |
 
@@ -240,6 +242,20 @@ after it, which puts CI at 239, 280 and 301 times the reference. The 250 times i
 shown for this revision either, and `ci:cpu` stays in [signoff/pending](signoff/pending). The
 decide deck took 4.9 to 5.8 s of CPU a cycle in it against 3.9 to 4.3 s in the run of 2026-12-21,
 21:28, and 5.1 to 6.7 s in the crossings run beside seven other simulations.
+
+The three configurations now run every ngspice simulation on one thread (`init` in their
+`[spice]` tables). Alone in a plain ngspice on 2026-12-22, the offset deck at tt took 45 s of CPU
+with ngspice's default of two threads and 33 s with one; the 12-cycle polarity bench at tt, run
+side by side with and without the setting, took 3.07 and 3.04 s a cycle, so the whole-circuit
+conversions are not moved by it. The clean-clone `.ci/run` of 2026-12-22 (15:32 to 16:23) on that
+revision passed with keyread, gm and int1 SIGNOFF PASS and 154 tests, in 3,079 s of wall time and
+12,809 s of CPU (user 12,658 s and sys 151 s, from /usr/bin/time), with the keyread spec check at
+2,628 s and its planted faults at 222 s. Nothing else ran on the machine meanwhile.
+`cpu-reference` printed 49.0 s on the idle machine right before it and 43.7 s right after it,
+which puts CI at 261 and 293 times the reference. The decide deck took 3.5 to 4.4 s of CPU a
+cycle in it, against 4.9 to 5.8 s in the run of 06:25; how much of that is the machine's speed
+and how much the single thread was not separated. The 250 times is not shown for this revision,
+and `ci:cpu` stays in [signoff/pending](signoff/pending).
 
 Four changes brought the CPU down from about 580 times the reference:
 - KLU in place of the default sparse solver in the conversion deck, the offset bench, the key
